@@ -1,0 +1,132 @@
+"""Burst bench: trim at 1.8 V and 27 C, then bursts, rings and 20 MHz periods at the corner."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from haitone import measure, trim  # noqa: E402
+from haitone.ngspice import Rig, SimulationError  # noqa: E402
+
+TRIM_VDD, TRIM_TEMP = 1.8, 27.0
+TEST_ON = 3e-9
+LONGEST = 250e-9
+TRIGGER = 5e-9
+BURST_STOP = 30e-9
+PERIOD = 50e-9
+
+
+def nominal_period(code, ring):
+    """A first guess of the ring period, for the length of its run."""
+    unit = 235e-12 * (10 / (2 + code)) ** 0.6
+    return 2 * ((5 if ring == 4 else 3) * unit + 200e-12)
+
+
+class Rings:
+    """Ring periods from runs just long enough for six ring_div edges, the first one unused."""
+
+    def __init__(self, rig):
+        self.rig = rig
+        self.scale = 1.15
+
+    def period(self, code, ring):
+        guess = self.scale * nominal_period(code, ring)
+        stop = min(LONGEST, TEST_ON + 2e-9 + 6.5 * 8 * guess)
+        for length in dict.fromkeys((stop, LONGEST)):
+            wave = self.rig.run(f"ring{ring}_code{code}", f"{length:.4g}", ["v(xrig.ring_div)"],
+                                code=code, pwext=int(ring == 4), tteston=TEST_ON, ttrig=1)
+            try:
+                found = measure.ring_period(wave["time"], wave["v(xrig.ring_div)"], self.rig.vdd / 2)
+            except measure.MeasureError as error:
+                failure = error
+                continue
+            self.scale = 1.1 * found / nominal_period(code, ring)
+            return found
+        raise SimulationError(f"ring of {ring} at code {code}: {failure}")
+
+    def both(self, code):
+        return self.period(code, 4), self.period(code, 2)
+
+
+def burst(rig, code, ring):
+    wave = rig.run(f"burst_n{ring}", f"{BURST_STOP:.4g}", ["v(xrig.xload.ant)", "v(xrig.xdut.xdrv.gate)"],
+                   code=code, pwext=int(ring == 4), ttrig=TRIGGER)
+    keep = wave["time"] >= TRIGGER - 1e-9
+    time, antenna = wave["time"][keep], wave["v(xrig.xload.ant)"][keep]
+    frequency, power = measure.spectrum(time, antenna)
+    return wave, frequency, power
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+    # trim at 1.8 V and 27 C of this process
+    trim_folder = folder / "trim"
+    trim_folder.mkdir(exist_ok=True)
+    trim_rings = Rings(Rig(trim_folder, header, netlist, TRIM_VDD, temp=TRIM_TEMP))
+    search = trim.Search(trim_rings.both, lambda code: trim_rings.period(code, 4))
+    try:
+        code = search.run()
+    finally:
+        for line in search.log:
+            print("trim:", line)
+    print(f"trim: code {code} for a target of {search.target / 1e9:.3f} GHz")
+
+    # bursts at the corner
+    corner_folder = folder / "corner"
+    corner_folder.mkdir(exist_ok=True)
+    rig = Rig(corner_folder, header, netlist, vdd)
+    wave4, frequency, power4 = burst(rig, code, 4)
+    center = measure.center_frequency(frequency, power4)
+    bandwidth4 = measure.bandwidth_10db(frequency, power4)
+    rejection = measure.low_band_rejection(frequency, power4)
+    vpp = measure.peak_to_peak(wave4["time"], wave4["v(xrig.xload.ant)"])
+    fsw_pulse = measure.pulse_fsw(wave4["time"], wave4["v(xrig.xdut.xdrv.gate)"], vdd / 2)
+    _, frequency2, power2 = burst(rig, code, 2)
+    bandwidth2 = measure.bandwidth_10db(frequency2, power2)
+
+    # rings at the corner, read as a tester would
+    if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
+        period4, period2 = search.periods[code]
+    else:
+        period4, period2 = Rings(rig).both(code)
+    counted = [measure.counted_period(measure.tester_count(period)) for period in (period4, period2)]
+    fsw_ring = measure.predicted_fsw(*counted)
+
+    # one idle period, then two 20 MHz periods with N=4
+    supplies = rig.run("prf", f"{TRIGGER + 3 * PERIOD:.4g}", ["i(vsup)", "i(vsuptx)"],
+                       code=code, pwext=1, ttrig=TRIGGER + PERIOD, trigperiod=PERIOD)
+    time = supplies["time"]
+
+    def drawn(start, stop):
+        volts = [vdd] * len(time)
+        return sum(measure.energy(time, volts, supplies[name], start, stop) for name in ("i(vsup)", "i(vsuptx)"))
+
+    idle = drawn(TRIGGER, TRIGGER + PERIOD)
+    active = drawn(TRIGGER + PERIOD, TRIGGER + 3 * PERIOD)
+    burst_energy = active / 2 - idle
+    fom = measure.figure_of_merit(vpp, burst_energy, bandwidth4)
+
+    print(f"fc_n4_ghz = {center / 1e9:.4f}")
+    print(f"vpp_n4_mv = {vpp * 1e3:.2f}")
+    print(f"bw10_n4_ghz = {bandwidth4 / 1e9:.4f}")
+    print(f"bw10_n2_ghz = {bandwidth2 / 1e9:.4f}")
+    print(f"lf_rejection_db = {rejection:.2f}")
+    print(f"fsw_pulse_ghz = {fsw_pulse / 1e9:.4f}")
+    print(f"fsw_ring_ghz = {fsw_ring / 1e9:.4f}")
+    print(f"fsw_error_pct = {100 * abs(fsw_ring - fsw_pulse) / fsw_pulse:.3f}")
+    print(f"power_uw = {active / (2 * PERIOD) * 1e6:.2f}")
+    print(f"energy_pj = {burst_energy * 1e12:.3f}")
+    print(f"fom_pct = {100 * fom:.3f}")
+    print(f"trim_code = {code}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, trim.TrimError, measure.MeasureError) as error:
+        print(f"burst bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and by hand
+calculation, and a second reading of the plan and the specification followed.
+Each finding below holds a failing case, the fix taken and the run that
+shows it. Where the run does not exist yet, the table says so, and the case
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - serious
+     - A kick of 0.15 pC from a 3 to 6 mA switch gives 100 to 180 mVpp with
+       N=4, since at Q_T of 1.7 only 17% of a kick is left a cycle later.
+     - Kick of 0.5 to 0.65 pC (6.5 to 8 mA peak) at typical and at least
+       6 mA at ss_cold, from an nfet_01v8 switch of about 25 um.
+     - burst bench, ``swing_n4`` at every corner
+   * - DR2
+     - serious
+     - An undamped 10 pF decap on vdd_tx rings with the 1 nH supply wires
+       near 1.1 GHz, and the ringing reaches the antenna through the coil:
+       9 to 11 dB of low-band rejection against 12.
+     - ``tx_decap`` holds 10 pF at the switch and a larger part behind a
+       poly resistor of about 4 ohm, which damps the supply resonance.
+     - burst bench, ``low_band_rejection`` with the bench's bond wires
+   * - DR3
+     - serious
+     - On a fixed current the stage delay follows vdd by about 10% over the
+       supply range, and the locked corners pair 1.98 V with the low MIM,
+       so fc falls below 3.6 GHz at ff_hot.
+     - Part of the starving current tracks vdd, so the delay at one code
+       drifts by no more than about 4%.
+     - drift deck (not written yet); ``function`` at every corner
+   * - DR4
+     - serious
+     - With en low in test mode the NAND3 gates stop switching, the Miller
+       load on in and mid changes, and the ring runs 1 to 10% faster than
+       the burst.
+     - en stays high in both rings, and kick_en blocks the kicks in
+       ``switch_driver``.
+     - burst bench, ``ring_prediction`` at every corner
+   * - DR5
+     - serious
+     - A NAND4 merge puts each input at its own stack position (about 40 ps
+       end to end), and unit 1 sees the sharp ring_mux edge, not a starved
+       one.
+     - Merge with every input in the same position, and a lead unit 0
+       common to both rings.
+     - merge deck (not written yet); ``ring_prediction``
+   * - DR6
+     - serious
+     - A pfet_01v8 vbp diode (about 1.18 V threshold at ss and -40 C) in
+       series with the cascoded trim DAC leaves 0.09 to 0.19 V at 1.62 V,
+       so the DAC leaves saturation at ss_cold.
+     - pfet_01v8_lvt for the vbp diode and the starving PMOS, and a
+       low-voltage cascode on the NMOS side.
+     - headroom deck (not written yet); ``trim_range_*`` at every corner
+   * - DR7
+     - serious
+     - Counting the rings on transistors over a tester window takes hours a
+       corner, and a window that fits in a run is 10 to 19% off.
+     - Ring periods come from interpolated ring_div edges over two settled
+       periods, and the counts are formed from W = 2^10 x 100 ns.
+     - burst bench CPU time; the logic bench (not written yet) proves the
+       counting
+   * - DR8
+     - moderate
+     - A binary DAC on a fixed base cannot give both a 30% fast range and a
+       step under 5%.
+     - Trim given as current ratios, I15/I8 of about 1.40 and I0/I8 of
+       about 0.55; the search rounds up, so the residual is 0 to one step.
+     - trim bench; ``trim_code`` of the burst bench
+   * - DR9
+     - moderate
+     - If test falls while ring edges are still in units 1 to 3, up to four
+       kicks fire with no trigger, and entering test mode a runt kick can
+       fire before the enables fall.
+     - kick_en falls before the ring is selected and rises at least 3 ns
+       after the mux returns to trig.
+     - modes deck (not written yet)
+   * - DR10
+     - moderate
+     - Low-band rejection judged from 100 MHz leaves part of the band below
+       2 GHz unjudged.
+     - Judged from the first non-DC bin of the 10 MHz grid up to 2 GHz.
+     - ``tests/test_measure.py``
+   * - DR11
+     - moderate
+     - ring_div falls to about 12 MHz at code 0 and 1.98 V, below the first
+       range of 18 MHz.
+     - The counting window is sized for 10 to 60 MHz, at least 1,000
+       counts.
+     - logic bench (not written yet)
+
+The request to run the mismatch row at every corner was not taken. The
+specification asks for one fixed-seed run, and signoff runs a row with
+samples at typical.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR12
+     - serious
+     - The out pad reaches the off-chip DC block through a package wire,
+       which the bench left out. At the tank frequency the wire and the DC
+       block turn the antenna branch inductive, which lifts the resonance by
+       about 0.5 GHz (tank bench with and without the wire), so a trim
+       target taken without the wire sits about 10% below the real f_o.
+     - The bench carries 0.5 ohm and 1 nH between the out pad and the DC
+       block, and the trim target is taken from the tank's AC run with that
+       load.
+     - tank bench; burst bench
+   * - DR13
+     - moderate
+     - A trigger that comes soon after test falls can reach the line while
+       kick_en is still low, so the first kicks of a burst are blocked and
+       the later ones pass: a truncated burst.
+     - In pulse mode in0 follows trig only while kick_en is high, so such a
+       trigger gives a whole burst once kick_en rises, or none. The
+       datasheet gives the longest kick_en delay after test falls, within
+       which a trigger may be late.
+     - modes deck with a first burst after test (not written yet)

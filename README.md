@@ -1,0 +1,63 @@
+# Haitone
+
+Haitone is an on-off-keyed impulse-radio UWB pulse generator for SKY130, designed at transistor level. A rising edge on `trig` runs down a line of current-starved delay units. Four of them fire a narrow pulse in turn onto one nfet_01v8 switch, and each pulse kicks a parallel LC tank (an external 1 nH coil across a 1.58 pF MIM capacitor) that a 50 ohm antenna loads through a 10 pF DC block. The unit delay is trimmed to the tank period, so the ringing of successive kicks adds in phase. In test mode the line closes into a ring, and a TSPC divide-by-16 prescaler brings the ring out for counting over a window of tester clock.
+
+```
+ trig ─┐      in0  ┌──────┐   ┌──────┐ o1 ┌──────┐ o2 ┌──────┐ o3 ┌──────┐ o4 ┌──────┐
+ test ─┼─►ring_mux─►│unit 0├──►│unit 1├───►│unit 2├───►│unit 3├───►│unit 4├───►│unit 5│
+pw_ext ┘  ▲  ▲  │ │  └──┬───┘   └──┬───┘    └──┬───┘    └──┬───┘    └──┬───┘    └──┬───┘
+          │  │  │ │   dummy      p1_n        p2_n        p3_n        p4_n       dummy
+         o2  o4 │ │   load         └───────────┴─────┬─────┴───────────┘        load
+                │ └─ kick_en ──────────────► switch_driver (merge, predriver, switch)
+                │                                    │ out ──┬── tank_cap 1.58 pF ──┐
+                └─► prescaler ÷16                    │       ├── coil 1 nH, Q 10 ───┴── vdd_tx
+                      │ ring_div                   vss_tx    └── wire ── 10 pF ── 50 ohm
+                      ▼
+                  test logic: counts ring_div over a tck window
+ iref 10 uA, trim[3:0] ─► starve_bias ─► vbn, vbp ─► all six units
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+```
+make burst      # netlists, then the burst bench at the typical corner
+make test       # tests of the measurements and the trim search
+```
+
+The project needs, on the PATH: ngspice 45, xschem, GNU make, Python 3 with numpy and pytest (`python3 -m pip install -r requirements.txt`), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `make signoff` runs `signoff run` on each configuration in `signoff/`, and `make burst skew trim tank CORNER=ss_cold` runs single benches. The last line of a `signoff run` is its verdict: only SIGNOFF PASS is signed off. `.ci/run` builds the netlists, runs the tests, prints `signoff/pending` and runs the sign-off.
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf cells: delay_unit, starve_bias, switch_driver, tx_decap, tank_cap, ring_mux, tspc_div2 |
+| `netlist/` | Levels above the leaf cells: delay_line, prescaler and the top, haitone |
+| `benches/` | Testbenches: the bench rig, burst (Python), skew, trim and tank decks |
+| `python/haitone/` | Waveform and spectrum measurements, the trim search, ngspice runs |
+| `tests/` | Tests of the measurements and the trim search |
+| `signoff/` | Sign-off configuration, the locked limits and the list of open items |
+| `doc/` | Design review and design notes |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V core: line, bias, ring_mux, prescaler |
+| vdd_tx, vss_tx | supply | Merge, predriver, switch, decoupling, tank capacitor bottom plate, coil return |
+| trig | input | Rising edge starts a burst. High for at least 2 ns, low for at least 10 ns. Ignored in test mode. |
+| pw_ext | input | Pulse mode: 1 fires units 1 to 4 (N=4), 0 fires units 1 and 2 (N=2). Test mode: ring of 4 or of 2 units. |
+| test | input | 1 closes the ring and blocks every kick |
+| trim[3:0] | input | Starving current code, static while a burst or a count runs |
+| iref | input | 10 uA reference current into the chip |
+| out | inout | Switch drain and tank node, off chip through the pad |
+| ring_div | output | in0 divided by 16 in test mode |
+
+After test falls, kicks stay blocked until kick_en rises, 3 ns or more later. A trigger that arrives in that time is held until kick_en rises and then fires a whole burst, or is dropped if it ends first, so a burst is never cut short.
+
+## Trim
+
+The trim procedure runs at 1.8 V and 27 C. It takes the ring periods of the ring of 4 and the ring of 2, forms the counts that a tester reads over a window of 2^10 periods of a 100 ns clock, predicts f_SW = 4 / (T4 - T2), and picks the lowest code whose f_SW reaches the tank's resonance with the bench load (TARGET). A target outside the trim range stops the procedure with an error.
