@@ -79,14 +79,23 @@ def main():
     corner_folder = folder / "corner"
     corner_folder.mkdir(exist_ok=True)
     rig = Rig(corner_folder, header, netlist, vdd)
+    figures = {"trim_code": (code, "{}")}
+
+    def figure(name, form, compute):
+        """Print what can be measured; a figure that can't is left out, so its row fails."""
+        try:
+            figures[name] = (compute(), form)
+        except measure.MeasureError as error:
+            print(f"burst: {name} not measured: {error}")
+
     wave4, frequency, power4 = burst(rig, code, 4)
-    center = measure.center_frequency(frequency, power4)
-    bandwidth4 = measure.bandwidth_10db(frequency, power4)
-    rejection = measure.low_band_rejection(frequency, power4)
-    vpp = measure.peak_to_peak(wave4["time"], wave4["v(xrig.xload.ant)"])
-    fsw_pulse = measure.pulse_fsw(wave4["time"], wave4["v(xrig.xdut.xdrv.gate)"], vdd / 2)
+    time4, antenna4, gate4 = wave4["time"], wave4["v(xrig.xload.ant)"], wave4["v(xrig.xdut.xdrv.gate)"]
+    figure("fc_n4_ghz", "{:.4f}", lambda: measure.center_frequency(frequency, power4) / 1e9)
+    figure("vpp_n4_mv", "{:.2f}", lambda: measure.peak_to_peak(time4, antenna4) * 1e3)
+    figure("bw10_n4_ghz", "{:.4f}", lambda: measure.bandwidth_10db(frequency, power4) / 1e9)
+    figure("lf_rejection_db", "{:.2f}", lambda: measure.low_band_rejection(frequency, power4))
     _, frequency2, power2 = burst(rig, code, 2)
-    bandwidth2 = measure.bandwidth_10db(frequency2, power2)
+    figure("bw10_n2_ghz", "{:.4f}", lambda: measure.bandwidth_10db(frequency2, power2) / 1e9)
 
     # rings at the corner, read as a tester would
     if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
@@ -95,6 +104,11 @@ def main():
         period4, period2 = Rings(rig).both(code)
     counted = [measure.counted_period(measure.tester_count(period)) for period in (period4, period2)]
     fsw_ring = measure.predicted_fsw(*counted)
+    figures["fsw_ring_ghz"] = (fsw_ring / 1e9, "{:.4f}")
+    figure("fsw_pulse_ghz", "{:.4f}", lambda: measure.pulse_fsw(time4, gate4, vdd / 2) / 1e9)
+    if "fsw_pulse_ghz" in figures:
+        fsw_pulse = figures["fsw_pulse_ghz"][0]
+        figures["fsw_error_pct"] = (100 * abs(fsw_ring / 1e9 - fsw_pulse) / fsw_pulse, "{:.3f}")
 
     # one idle period, then two 20 MHz periods with N=4
     supplies = rig.run("prf", f"{TRIGGER + 3 * PERIOD:.4g}", ["i(vsup)", "i(vsuptx)"],
@@ -108,20 +122,14 @@ def main():
     idle = drawn(TRIGGER, TRIGGER + PERIOD)
     active = drawn(TRIGGER + PERIOD, TRIGGER + 3 * PERIOD)
     burst_energy = active / 2 - idle
-    fom = measure.figure_of_merit(vpp, burst_energy, bandwidth4)
+    figures["power_uw"] = (active / (2 * PERIOD) * 1e6, "{:.2f}")
+    figures["energy_pj"] = (burst_energy * 1e12, "{:.3f}")
+    if "vpp_n4_mv" in figures and "bw10_n4_ghz" in figures:
+        figure("fom_pct", "{:.3f}", lambda: 100 * measure.figure_of_merit(
+            figures["vpp_n4_mv"][0] / 1e3, burst_energy, figures["bw10_n4_ghz"][0] * 1e9))
 
-    print(f"fc_n4_ghz = {center / 1e9:.4f}")
-    print(f"vpp_n4_mv = {vpp * 1e3:.2f}")
-    print(f"bw10_n4_ghz = {bandwidth4 / 1e9:.4f}")
-    print(f"bw10_n2_ghz = {bandwidth2 / 1e9:.4f}")
-    print(f"lf_rejection_db = {rejection:.2f}")
-    print(f"fsw_pulse_ghz = {fsw_pulse / 1e9:.4f}")
-    print(f"fsw_ring_ghz = {fsw_ring / 1e9:.4f}")
-    print(f"fsw_error_pct = {100 * abs(fsw_ring - fsw_pulse) / fsw_pulse:.3f}")
-    print(f"power_uw = {active / (2 * PERIOD) * 1e6:.2f}")
-    print(f"energy_pj = {burst_energy * 1e12:.3f}")
-    print(f"fom_pct = {100 * fom:.3f}")
-    print(f"trim_code = {code}")
+    for name, (value, form) in figures.items():
+        print(f"{name} = {form.format(value)}")
 
 
 if __name__ == "__main__":

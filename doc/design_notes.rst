@@ -43,6 +43,99 @@ Switch beside the rail
    A unit with the switch at the rail and the starving device next to the
    output ran five times slower and was dropped.
 
+A linear DAC on a delay that goes as I^-0.6
+   Raising the DAC base alone fixed the slow range but cut the fast range to
+   14% at ss_cold. A resistor of about 20 kohm in the source of the vbp diode
+   makes the units' current grow faster than the DAC current, and with a
+   base of 10 units the unit bench gives 27.6% faster at typical, 25.3% at
+   ss_cold and 31.0% at ff_hot, with code 0 at about twice the code 8 delay.
+   In the whole chip at the ss_cold corner, with the high resistor corner,
+   the fast range is lower (trim bench). An lvt PMOS switch made the range
+   worse at ss_cold, because its fixed threshold adds a delay that goes as
+   1/I.
+
+Drift at 1.98 V after the steeper law
+   The steeper current law strengthened the supply share, and the drift at
+   1.98 V reached +8.6%. Doubling the supply-share resistor to 560 kohm
+   brought it back to +2.3%. Supply and temperature taken together still
+   reach +6.6% at 1.98 V and 85 C.
+
+No kick at ss_cold
+   The NAND3 of in, mid and en saw two slow starved edges that overlap only
+   briefly, so at ss_cold p_n fell only to 0.42 V, and the merge in
+   switch_driver did not respond at all. in and mid now pass through small
+   inverter pairs before the NAND, whose stack is W=8, so p_n falls to about
+   0.1 V at ss_cold. A dummy gate on mid replaces the load that the NAND used
+   to put there, which keeps the pulse near 120 ps and the rising and
+   falling stage delays within 1.5% of each other.
+
+Rising and falling delays differ
+   The rings run on rising and falling edges alike, while a burst fires on
+   rising edges only, so a stage whose falling delay is 3% longer than its
+   rising delay puts the ring prediction 1.5% off. The load on mid is now
+   close to the load on out.
+
+Switch driver
+-------------
+
+Merge with parallel PMOS inputs
+   Four input pfets in parallel under a kick_en head, with the input nfets to
+   a shared weak foot, left the merged node at 0.32 V, because one 2 um pfet
+   fought three conducting nfets, and a weaker foot stretched the release.
+   Each input now drives its own inverter, and the four inverter outputs
+   drive four parallel nfets of a NOR, so every input sits in the same
+   position.
+
+Runt pulse through a 2/2 input
+   At ss_cold a 115 ps pulse on p_k_n came through an input inverter of
+   pfet W=2 and nfet W=2 as a runt and died in the merge. The input became
+   pfet W=3 and nfet W=1, still 4 um of gate, and the delay line's dummy
+   loads follow it.
+
+Slow merge recovery
+   A weak pull-up on the merged node, used to stretch the pulse, did not
+   recover within one stage delay, so the first kick of a burst fired 20 to
+   30 ps after the others. The pull-up became 2.75 um, and the gate pulse
+   width is set by a weak nfet in the second inverter instead.
+
+Switch of 25 um
+   With the gate swinging rail to rail, 25 um gave 12 mA and 0.87 pC a kick
+   at typical, well over the budget. The switch is 13.2 um in four fingers.
+
+First kick late at ss_cold
+   In a burst at ss_cold the shared merge and predriver nodes have not
+   settled within one stage delay, so the first kick fires 16 to 22 ps later
+   than the other three. This moves f_SW taken from the gate crossings by
+   about 3% at ss_cold. It is open.
+
+Ring closure and prescaler
+--------------------------
+
+TSPC state lost at a low clock rate
+   At ff_hot the first TSPC stage failed below about 5 MHz, because leakage
+   of the clock pfet lifted a floating low node by 0.45 V in 30 ns. A weak
+   nfet from that node to the evaluation foot, gated by the second-stage
+   node, holds it.
+
+Crowbar current with the clock stopped
+   In pulse mode pre_in is held low, and the floating stage outputs settled
+   at mid-rail at ss_cold, drawing 4.7 uA. Weak keepers on the output and
+   second-stage nodes make every stage static at either clock level. A first
+   keeper shared its foot with another and made a DC path of 55 to 118 uA,
+   so each keeper got its own clock-gated foot.
+
+Weak prescaler feed
+   With the keepers' extra clock load an inv_1 feed no longer swung the
+   first stage fully above about 1.8 GHz at ss_cold. The feed became an
+   and2_2 on in0, which also unloads the closure node (t_c at typical fell
+   from 263 to 236 ps).
+
+Metastable operating point
+   The keepers form latches, and ngspice can find their metastable point as
+   the operating point (one stage at 0.64 V and 2 uA at ss_cold). It
+   resolves within about 40 ns of transient, so idle currents are read
+   after that.
+
 Benches
 -------
 

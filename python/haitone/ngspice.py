@@ -80,11 +80,16 @@ class Rig:
 
 def read_wrdata(path, count):
     """Columns of an ngspice wrdata file written with one time scale and a header."""
+    if not Path(path).is_file():
+        raise SimulationError(f"{path} was not written")
     lines = Path(path).read_text().split("\n")
     names = lines[0].split()
     if len(names) != count + 1:
         raise SimulationError(f"{path} has {len(names)} columns, not {count + 1}")
-    table = np.loadtxt(lines[1:], ndmin=2)
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} holds a line that is not numbers: {error}") from None
     if table.shape[1] != count + 1 or len(table) < 2:
         raise SimulationError(f"{path} holds no usable table")
     time = table[:, 0]
