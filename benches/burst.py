@@ -24,15 +24,19 @@ def nominal_period(code, ring):
 
 
 class Rings:
-    """Ring periods from runs just long enough for six ring_div edges, the first one unused."""
+    """Ring periods from runs just long enough for six ring_div edges, the first one unused.
+
+    The first edge comes within 8 ring periods of the start and each later one 8 periods
+    after the last, so 48 periods and the ring's start are enough.
+    """
 
     def __init__(self, rig):
         self.rig = rig
-        self.scale = 1.15
+        self.scale = 1.0
 
     def period(self, code, ring):
         guess = self.scale * nominal_period(code, ring)
-        stop = min(LONGEST, TEST_ON + 2e-9 + 6.5 * 8 * guess)
+        stop = min(LONGEST, TEST_ON + 2e-9 + 50 * guess)
         for length in dict.fromkeys((stop, LONGEST)):
             wave = self.rig.run(f"ring{ring}_code{code}", f"{length:.4g}", ["v(xrig.ring_div)"],
                                 code=code, pwext=int(ring == 4), tteston=TEST_ON, ttrig=1)
@@ -41,7 +45,7 @@ class Rings:
             except measure.MeasureError as error:
                 failure = error
                 continue
-            self.scale = 1.1 * found / nominal_period(code, ring)
+            self.scale = 1.02 * found / nominal_period(code, ring)
             return found
         raise SimulationError(f"ring of {ring} at code {code}: {failure}")
 

@@ -35,9 +35,10 @@ Short fast trim range
    The delay goes roughly as I^-0.6, not as 1/I, because the switches are
    only partly on during the slow starved input ramps, and the starving PMOS
    leaves saturation at high current. I15/I8 of 1.40 gave only 13% faster at
-   code 15. The DAC became a base of 2 units with binary legs of 1, 2, 4 and
-   8 units (I15/I8 of 1.70), which gives 23.8% at typical and 17.3% at
-   ss_cold, still short of 25%. The row stays open.
+   code 15. A base of 2 units with binary legs of 1, 2, 4 and 8 units
+   (I15/I8 of 1.70) gave 23.8% at typical and 17.3% at ss_cold, still short
+   of 25%, and code 0 at three to four times the code 8 delay. The fix is
+   the source resistor described below.
 
 Switch beside the rail
    A unit with the switch at the rail and the starving device next to the
@@ -52,7 +53,8 @@ A linear DAC on a delay that goes as I^-0.6
    In the whole chip at the ss_cold corner, with the high resistor corner,
    the fast range is lower (trim bench). An lvt PMOS switch made the range
    worse at ss_cold, because its fixed threshold adds a delay that goes as
-   1/I.
+   1/I. With the uneven DAC steps removed (below) the whole chip gives
+   29.8% at typical, 26.1% at ss_cold and 33.5% at ff_hot (trim bench).
 
 Drift at 1.98 V after the steeper law
    The steeper current law strengthened the supply share, and the drift at
@@ -74,6 +76,25 @@ Rising and falling delays differ
    rising edges only, so a stage whose falling delay is 3% longer than its
    rising delay puts the ring prediction 1.5% off. The load on mid is now
    close to the load on out.
+
+Uneven trim steps
+   The DAC legs were single devices of 1.47, 2.94, 5.88 and 11.76 um, and the
+   narrow legs carry less current per micron than the wide ones, so the step
+   from code 7 to code 8 was 2.1 LSB. f_SW jumped by 12% there, the search
+   had to take code 8, and fc at typical came out at 4.44 GHz (burst bench,
+   schematic, tt). Every leg, the base and the reference are now built from
+   fingers of 1.47 um (nf of 1, 2, 4 and 8, 10 for the base, 18 for the
+   reference), and the sixteen steps agree within 0.1% in a DC sweep of
+   starve_bias.
+
+Bias lines that follow the switching rate
+   The starving gates couple every edge onto vbn and vbp through their
+   overlap capacitance, and the diode legs are too weak to hold the lines,
+   so the bias settles where the switching rate puts it. Units 0 to 2 ran
+   16 ps faster in sum in the ring of 2 than in the ring of 4, and a burst
+   ran faster than either, which put the ring prediction 3.1% off at
+   typical. Thirty 10 x 10 um MOS capacitors on each line bring it to about
+   1% in the same whole-chip run.
 
 Switch driver
 -------------
@@ -102,11 +123,29 @@ Switch of 25 um
    With the gate swinging rail to rail, 25 um gave 12 mA and 0.87 pC a kick
    at typical, well over the budget. The switch is 13.2 um in four fingers.
 
-First kick late at ss_cold
-   In a burst at ss_cold the shared merge and predriver nodes have not
-   settled within one stage delay, so the first kick fires 16 to 22 ps later
-   than the other three. This moves f_SW taken from the gate crossings by
-   about 3% at ss_cold. It is open.
+First kick late
+   The shared merge and predriver nodes are not back at rest one stage delay
+   after a kick, so the first kick of a burst fires later than the others:
+   about 9 ps at typical, which makes f_SW taken from the gate crossings
+   1.3% high.
+
+Kicks that run together at ss_cold
+   At ss_cold the input inverters see pulses that bottom at 0.2 to 0.3 V,
+   their outputs rise slowly, and the merge node takes about 290 ps to fall,
+   reset and release, longer than the 250 ps between kicks. The gate stays
+   high for about 400 ps after the first kick, so a burst gives one or two
+   kicks. A second design in which each input pulls the merge node down
+   through its own two-nfet stack, with a pull-up switched on only after the
+   kick, brought the first-kick error to +1.4 ps at typical and +3.0 ps at
+   ff_hot, but also failed at ss_cold, and it was not taken. This is open.
+
+Low-band rejection set by the supply ring
+   The highest bin below 2 GHz sat at 0.48 GHz at every corner, where the
+   vdd_tx wires ring with the damped decap bank, and the rejection was
+   12.2 dB at typical and 10.8 dB at ff_hot. The damping resistor went from
+   4 to 12 ohm, which gives 14.0 dB at typical and 12.8 dB at ff_hot in the
+   same bursts. At ss_cold it gives 9.9 dB, where the merged kicks are the
+   larger cause.
 
 Ring closure and prescaler
 --------------------------
@@ -140,12 +179,21 @@ Benches
 -------
 
 Ring runs dominate the burst bench
-   A ring run costs about 0.4 s of CPU time a simulated nanosecond, set by
-   the switching activity rather than by the time step (10, 20 and 50 ps
-   maximum steps gave 47 s each for 120 ns). The runs now stop once the
-   prescaler has given six edges, about 52 ring periods after test rises,
-   and the second point of the trim line is taken at code 4 or 12, whose
-   ring is quicker than at code 0.
+   With the final delay unit a ring run costs about 0.5 s of CPU time a
+   simulated nanosecond, and the burst bench took 834 s at typical, over
+   its budget of 10 minutes. A larger largest time step made the runs
+   slower (117 s against 90 s for one ring at 20 ps), while trtol=10 gave
+   80 s with the same period to six digits. The runs now stop 50 estimated
+   ring periods after test rises, enough for six prescaler edges, and the
+   second point of the trim line is code 12, whose ring is quicker than
+   code 4 or code 0.
+
+CPU time of the benches
+   Measured with ``signoff sim`` on one thread at typical, user time: burst
+   549 s, trim 47 s, skew about 5 s a sample (150 s for the 30 samples of
+   its row), tank under 2 s. The burst bench took 526 s at ff_hot and 675 s
+   at ss_cold, where its two extra ring runs at the corner are slowest, so
+   ss_cold is still over the budget.
 
 Tank resonance with the package wire
    The tank bench gives f_o of 4.18 GHz at typical with the 1 nH package

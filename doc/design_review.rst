@@ -31,8 +31,10 @@ First review
      - An undamped 10 pF decap on vdd_tx rings with the 1 nH supply wires
        near 1.1 GHz, and the ringing reaches the antenna through the coil:
        9 to 11 dB of low-band rejection against 12.
-     - ``tx_decap`` holds 10 pF at the switch and a larger part behind a
-       poly resistor of about 4 ohm, which damps the supply resonance.
+     - ``tx_decap`` holds 10 pF at the switch and 40 pF behind a poly
+       resistor, which damps the supply resonance. The resistor is 12 ohm,
+       not the planned 4 ohm, because the damped bank and the wires still
+       rang at 0.48 GHz.
      - burst bench, ``low_band_rejection`` with the bench's bond wires
    * - DR3
      - serious
@@ -123,12 +125,14 @@ Second review
      - serious
      - The out pad reaches the off-chip DC block through a package wire,
        which the bench left out. At the tank frequency the wire and the DC
-       block turn the antenna branch inductive, which lifts the resonance by
-       about 0.5 GHz (tank bench with and without the wire), so a trim
-       target taken without the wire sits about 10% below the real f_o.
+       block turn the antenna branch inductive, which lifts the resonance from
+       3.74 to 4.18 GHz at typical (tank bench with and without the wire,
+       schematic), so a trim target taken without the wire sits about 10%
+       below the real f_o.
      - The bench carries 0.5 ohm and 1 nH between the out pad and the DC
-       block, and the trim target is taken from the tank's AC run with that
-       load.
+       block, and the trim target (4.18 GHz) is taken from the tank's AC run
+       with that load. The tank capacitor stays at the specified 1.58 pF, so
+       f_o is 3.91 GHz at ss_cold and 4.48 GHz at ff_hot.
      - tank bench; burst bench
    * - DR13
      - moderate

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=damp}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=vss_tx}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=vss_tx}
 T {40 pF bank, damped by R1} 690 -50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_generic_po.sym} 450 -150 0 0 {name=R1 W=12.1 L=1 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 450 -150 0 0 {name=R1 W=12.1 L=3 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 450 -180 0 0 {name=l9 lab=vdd_tx}
 C {devices/lab_pin.sym} 450 -120 0 0 {name=l10 lab=damp}
-T {4 ohm damps the bond-wire resonance} 510 -200 0 0 0.25 0.25 {}
+T {12 ohm damps the 0.5 GHz supply ring} 510 -200 0 0 0.25 0.25 {}

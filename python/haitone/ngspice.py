@@ -60,6 +60,7 @@ class Rig:
             f"xrig vdd_pin vdd_tx_pin vdrv rig {settings}",
             ".control",
             "set num_threads=1",
+            "option trtol=10",
             "save " + " ".join(vectors),
             f"tran {self.step} {stop}",
             "set wr_singlescale",

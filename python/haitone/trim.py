@@ -43,12 +43,15 @@ class Search:
         return measure.predicted_fsw(self.counted(period4), self.counted(period2))
 
     def estimate(self):
-        """A straight line of f_SW against code, through code 8 (both rings) and code 4 or 12 (ring of 4)."""
+        """A straight line of f_SW against code, through code 8 (both rings) and code 12 (ring of 4).
+
+        Code 12 rather than code 4, since the faster ring needs a shorter run.
+        """
         middle = self.fsw(MIDDLE)
         period4, period2 = (self.counted(period) for period in self.periods[MIDDLE])
         unit = (period4 - period2) / 4
         closure = period4 / 2 - 5 * unit
-        other = MIDDLE + SPAN if middle < self.target else MIDDLE - SPAN
+        other = MIDDLE + SPAN
         other_period = self.ring4(other)
         self.periods.setdefault(other, (other_period, None))
         other_unit = (self.counted(other_period) / 2 - closure) / 5

@@ -19,7 +19,25 @@ pw_ext ┘  ▲  ▲  │ │  └──┬───┘   └──┬───�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/haitone.toml` on the commit that carries this table: the burst, skew and trim benches at the three locked corners. The corners pair 1.62 V, -40 C and the high resistor and MIM corners with the ss process (ss_cold), and 1.98 V, 85 C and the low passive corners with ff (ff_hot). Trim is found at 1.8 V and 27 C of each process and held at the corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Burst centre frequency, N=4 (GHz) | 3.6 to 4.4 | 4.22 | 4.21 | 4.00 | met |
+| Swing into 50 ohm, N=4 (mVpp) | at least 200 | 398 | 258 | 417 | met |
+| -10 dB bandwidth, N=4 (GHz) | at least 1.2 | 1.44 | 1.45 | 1.42 | met |
+| -10 dB bandwidth, N=2 (GHz) | at least 2.0 | 2.51 | 1.91 | 2.60 | missed at ss_cold |
+| Low-band rejection, N=4 (dB) | at least 12 | 13.98 | 9.91 | 12.79 | missed at ss_cold |
+| Ring prediction error (%) | at most 3 | 0.00 | not measured | 0.17 | open at ss_cold |
+| Power at 20 MHz PRF, N=4 (uW) | at most 400 | 290 | | | met |
+| Stage mismatch, sigma of 30 samples (%) | at most 3 | 1.36 | | | met |
+| Trim range, code 8 to 15 (%) | at least 25 | 29.8 | 26.1 | 33.5 | met |
+| Trim range, code 8 to 0 (%) | at least 25 | 101.7 | 104.9 | 103.0 | met |
+| Burst energy, N=4, bias excluded (pJ), stretch | at most 5 | 11.8 | 8.3 | 17.2 | missed |
+| Figure of merit (%), stretch | at least 1 | 2.33 | 1.39 | 1.77 | met |
+| Trim code found | | 7 | 7 | 9 | |
+
+At ss_cold the switch driver runs the four kicks together, so the gate crosses VDD/2 fewer than four times and f_SW in pulse mode can't be measured there. The real-number model, the test logic and its flow are not built yet, so their rows are open. `signoff/pending` lists every open row and part with its reason, and `signoff run` ends SIGNOFF OPEN.
 
 ## Set-up
 
@@ -60,4 +78,6 @@ After test falls, kicks stay blocked until kick_en rises, 3 ns or more later. A 
 
 ## Trim
 
-The trim procedure runs at 1.8 V and 27 C. It takes the ring periods of the ring of 4 and the ring of 2, forms the counts that a tester reads over a window of 2^10 periods of a 100 ns clock, predicts f_SW = 4 / (T4 - T2), and picks the lowest code whose f_SW reaches the tank's resonance with the bench load (TARGET). A target outside the trim range stops the procedure with an error.
+The trim procedure runs at 1.8 V and 27 C. It takes the ring periods of the ring of 4 and the ring of 2, forms the counts that a tester reads over a window of 2^10 periods of a 100 ns clock, predicts f_SW = 4 / (T4 - T2), and picks the lowest code whose f_SW reaches the tank's resonance with the bench load, 4.18 GHz at typical (tank bench, schematic, tt). A target outside the trim range stops the procedure with an error.
+
+The bench load includes the package wire (0.5 ohm, 1 nH) between the out pad and the DC block. It turns the antenna branch inductive at the tank frequency and lifts the resonance from 3.74 GHz to 4.18 GHz at typical (tank bench with and without the wire, schematic, tt).
