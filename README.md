@@ -19,22 +19,22 @@ pw_ext ┘  ▲  ▲  │ │  └──┬───┘   └──┬───�
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/haitone.toml` on the commit that carries this table: the burst, skew and trim benches at the three locked corners. The corners pair 1.62 V, -40 C and the high resistor and MIM corners with the ss process (ss_cold), and 1.98 V, 85 C and the low passive corners with ff (ff_hot). Trim is found at 1.8 V and 27 C of each process and held at the corner.
+Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/haitone.toml` as `.ci/run` runs it in a fresh clone, on the circuits and benches committed with this table: the burst, skew and trim benches at the three locked corners. The corners pair 1.62 V, -40 C and the high resistor and MIM corners with the ss process (ss_cold), and 1.98 V, 85 C and the low passive corners with ff (ff_hot). Trim is found at 1.8 V and 27 C of each process and held at the corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Burst centre frequency, N=4 (GHz) | 3.6 to 4.4 | 4.22 | 4.21 | 4.00 | met |
-| Swing into 50 ohm, N=4 (mVpp) | at least 200 | 398 | 258 | 417 | met |
-| -10 dB bandwidth, N=4 (GHz) | at least 1.2 | 1.44 | 1.45 | 1.42 | met |
+| Swing into 50 ohm, N=4 (mVpp) | at least 200 | 398 | 250 | 417 | met |
+| -10 dB bandwidth, N=4 (GHz) | at least 1.2 | 1.44 | 1.42 | 1.42 | met |
 | -10 dB bandwidth, N=2 (GHz) | at least 2.0 | 2.51 | 1.91 | 2.60 | missed at ss_cold |
-| Low-band rejection, N=4 (dB) | at least 12 | 13.98 | 9.91 | 12.79 | missed at ss_cold |
-| Ring prediction error (%) | at most 3 | 0.00 | not measured | 0.17 | open at ss_cold |
+| Low-band rejection, N=4 (dB) | at least 12 | 13.98 | 9.73 | 12.80 | missed at ss_cold |
+| Ring prediction error (%) | at most 3 | 0.03 | not measured | 0.16 | open at ss_cold |
 | Power at 20 MHz PRF, N=4 (uW) | at most 400 | 290 | | | met |
 | Stage mismatch, sigma of 30 samples (%) | at most 3 | 1.36 | | | met |
 | Trim range, code 8 to 15 (%) | at least 25 | 29.8 | 26.1 | 33.5 | met |
 | Trim range, code 8 to 0 (%) | at least 25 | 101.7 | 104.9 | 103.0 | met |
-| Burst energy, N=4, bias excluded (pJ), stretch | at most 5 | 11.8 | 8.3 | 17.2 | missed |
-| Figure of merit (%), stretch | at least 1 | 2.33 | 1.39 | 1.77 | met |
+| Burst energy, N=4, bias excluded (pJ), stretch | at most 5 | 11.8 | 8.2 | 17.2 | missed |
+| Figure of merit (%), stretch | at least 1 | 2.33 | 1.35 | 1.77 | met |
 | Trim code found | | 7 | 7 | 9 | |
 
 At ss_cold the switch driver runs the four kicks together, so the gate crosses VDD/2 fewer than four times and f_SW in pulse mode can't be measured there. The real-number model, the test logic and its flow are not built yet, so their rows are open. `signoff/pending` lists every open row and part with its reason, and `signoff run` ends SIGNOFF OPEN.
@@ -74,7 +74,7 @@ The project needs, on the PATH: ngspice 45, xschem, GNU make, Python 3 with nump
 | out | inout | Switch drain and tank node, off chip through the pad |
 | ring_div | output | in0 divided by 16 in test mode |
 
-After test falls, kicks stay blocked until kick_en rises, 3 ns or more later. A trigger that arrives in that time is held until kick_en rises and then fires a whole burst, or is dropped if it ends first, so a burst is never cut short.
+After test falls, kicks stay blocked until kick_en rises, 6.2 ns later at typical and at most 7.6 ns later at ss_cold (a block simulation of ring_mux on the schematic; the modes deck that will hold this figure is not written yet). A trigger that arrives in that time is held until kick_en rises and then fires a whole burst, or is dropped if it ends first, so a burst is never cut short. To be sure of a burst, keep trig low for 8 ns after test falls.
 
 ## Trim
 
