@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff burst skew trim tank clean
+.PHONY: all netlists test signoff burst skew trim tank merge crossed clean
 
 all: netlists
 
@@ -24,8 +24,21 @@ test:
 signoff: netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-burst skew trim tank: netlists
+burst skew trim tank merge: netlists
 	signoff sim signoff/haitone.toml $@ --corner $(CORNER)
+
+# crossed corners, outside the sign-off: each bench at each corner in its own folder
+CROSSED := sf_nominal fs_nominal ss_high_cold ss_low_hot ff_low_hot ff_high_cold ss_low_passives ff_high_passives
+CROSSED_BENCHES := burst trim merge tank
+CROSSED_RUNS := $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
+
+crossed: $(CROSSED_RUNS)
+	@grep -h "^[a-z]* [a-z_]*: " $(CROSSED_RUNS) > build/crossed/summary.txt || true
+	@cat build/crossed/summary.txt
+
+build/crossed/%.log: | netlists
+	@mkdir -p $(@D)
+	signoff sim benches/crossed.toml $(notdir $*) --corner $(notdir $(@D)) --out $(basename $@) > $@ 2>&1 || { tail -5 $@; exit 1; }
 
 clean:
 	rm -rf build spec

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -50,7 +51,10 @@ class Rings:
         raise SimulationError(f"ring of {ring} at code {code}: {failure}")
 
     def both(self, code):
-        return self.period(code, 4), self.period(code, 2)
+        # the two rings run side by side, one ngspice thread each
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            ring4, ring2 = pool.submit(self.period, code, 4), pool.submit(self.period, code, 2)
+            return ring4.result(), ring2.result()
 
 
 def burst(rig, code, ring):
@@ -98,6 +102,12 @@ def main():
     figure("vpp_n4_mv", "{:.2f}", lambda: measure.peak_to_peak(time4, antenna4) * 1e3)
     figure("bw10_n4_ghz", "{:.4f}", lambda: measure.bandwidth_10db(frequency, power4) / 1e9)
     figure("lf_rejection_db", "{:.2f}", lambda: measure.low_band_rejection(frequency, power4))
+    figures["kick_pulses"] = (len(measure.crossings(time4, gate4, vdd / 2, 1)), "{}")
+    try:
+        for name, value in measure.kick_timing(time4, gate4, vdd / 2).items():
+            figures[name] = (value, "{:.2f}")
+    except measure.MeasureError as error:
+        print(f"burst: kick timing not measured: {error}")
     _, frequency2, power2 = burst(rig, code, 2)
     figure("bw10_n2_ghz", "{:.4f}", lambda: measure.bandwidth_10db(frequency2, power2) / 1e9)
 

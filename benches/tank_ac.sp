@@ -3,6 +3,9 @@ Resonance of the tank with the bench load, switch off
 .include rig.spice
 .param vdd=1.8
 
+* trim target of the trim procedure, which this resonance must stay near
+.param target_ghz=4.18
+
 * output stage alone, kicks blocked
 vsuptx vdd_tx_pin 0 {vdd}
 rb_vddtx vdd_tx_pin vdd_tx_w 0.5
@@ -22,4 +25,5 @@ iprobe 0 out dc 0 ac 1
 .meas ac z_peak max v(out)
 .meas ac f_peak max_at v(out)
 .meas ac f_o_ghz param='f_peak / 1e9'
+.meas ac target_error_pct param='100 * (f_peak / 1e9 - target_ghz) / target_ghz'
 .end

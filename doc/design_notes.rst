@@ -2,7 +2,79 @@ Design notes
 ============
 
 Each note records a failure met while designing, its cause and the fix.
-Figures are from schematic runs of the first cut.
+Figures are from schematic runs. The notes under Kick path come from a
+single N=4 burst of the whole chip at a fixed code (code 8 unless a note says
+otherwise, no trim search), run with ``signoff sim`` on a scratch
+configuration that adds the sf and fs corners; the other notes are from the
+first cut.
+
+Kick path
+---------
+
+Window from the first inverter
+   The first cut took the pulse from the first starved inverter's falling
+   delay, so its width followed the strength of NMOS against PMOS. At
+   ss_cold kicks 1 and 2 merged into one 390 ps gate pulse, at sf all four
+   merged into one 850 ps pulse, and at fs the p_n pulses bottomed at 0.7 to
+   1.0 V and no kick fired (burst bench).
+
+Side pair on the slow input ramp
+   A side pair of starved inverters (an NMOS-starved stage then a
+   PMOS-starved one) fed from in, closing a NAND with a buffered copy of in,
+   gave 4 separate gate pulses at tt, sf and fs, but its share of t_d moved
+   from 0.28 (sf) to 0.35 (fs), and with weak switches it gave p_n pulses
+   that bottomed at 0.45 V. Both edges are timed from the slow starved ramp
+   on in (about 340 ps from 10 to 90%), whose share of each delay does not
+   scale with load.
+
+Side pair on a sharp edge
+   Fed from the buffered in_n, the side pair held the gate pulse at 37 to 38%
+   of t_d at tt, sf and fs, but its delay rose 39% at ss_cold and fell 19% at
+   ff_hot, because its small switches set the delay rather than the starving
+   current. With proportional switches the delay still rose 32% at ss_cold.
+   With a large MOS load it tracked the current (0.94 at ss_cold), but then
+   it followed the bias current, not t_d.
+
+Merge chain that eats short pulses
+   A merge of NAND2 stages followed by two inverters, each with a fanout near
+   two, passed no p_n pulse shorter than about 120 ps at ss_cold and 100 ps
+   at tt (switch-driver bench with 40 ps input edges), because sky130's
+   pfet_01v8 gives 103 uA/um at ss_cold against 183 uA/um at tt and every
+   rising edge took 60 to 90 ps. The chain became three NAND2 levels with the
+   last one driving the switch, each sized near a fanout of one, with
+   two-finger drains, and it now passes 100 ps at ss_cold.
+
+Shallow p_n at ss_cold
+   A p_n pulse narrower than about 115 ps at ss_cold did not reach ground,
+   and the merge dropped it, while at tt pulses down to 70 ps were clean. The
+   pulse NAND got a 20 um pfet and a 10 um nfet stack, so p_n rises as fast
+   as it falls, and the window was set so that p_n is about 122 ps wide at
+   ss_cold and 107 ps at tt.
+
+Window from a poly resistor
+   Every starved window either followed the N to P ratio or the bias current.
+   The window is now the delay of a res_high_po_0p35 resistor (5.9 um) into
+   the gate of the close inverter, driven from the first sharp copy of in,
+   with two inverters on the opening side to balance the close inverter. The
+   resistor is 7% higher at ss_cold and 9% lower at ff_hot, which about
+   matches the merge's extra narrowing at ss_cold. Gate pulses: 41.8 to 43.2%
+   of t_d at tt, 37.7 to 41.7% at ss_cold, 38.5 to 38.9% at sf, 45.2 to 46.7%
+   at fs and 38.7 to 39.8% at ff_hot (code 12), and four separate pulses at
+   code 15 at every one of these corners. The window no longer scales with
+   the trim code, which the Kick timing budget does not need, because the
+   trim brings t_d to about 240 ps at every corner.
+
+First kick at ss_cold
+   At ss_cold kick 1 is 4 to 5 ps ahead of the others at the first merge
+   stage and 10% wider at the gate. vss_tx bounces during the burst while the
+   p_k_n inputs are referred to vss, so only the first kick sees a quiet
+   ground. A 2 pF MOS decoupler on vdd_tx inside the switch driver changed
+   nothing. This is open (merge skew of 4.3 ps against 4 ps at ss_cold).
+
+Switch of 18 um
+   With kicks of about 40% of t_d the 14 um switch gave 229 mVpp at ss_cold.
+   The switch is 18 um in four fingers, which gives 324 mVpp at ss_cold and
+   503 mVpp at tt in the same bursts.
 
 Delay unit and bias
 -------------------
@@ -137,7 +209,8 @@ Kicks that run together at ss_cold
    kicks. A second design in which each input pulls the merge node down
    through its own two-nfet stack, with a pull-up switched on only after the
    kick, brought the first-kick error to +1.4 ps at typical and +3.0 ps at
-   ff_hot, but also failed at ss_cold, and it was not taken. This is open.
+   ff_hot, but also failed at ss_cold, and it was not taken. The whole kick
+   path was then redesigned (see Kick path).
 
 Low-band rejection set by the supply ring
    The highest bin below 2 GHz sat at 0.48 GHz at every corner, where the

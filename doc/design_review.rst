@@ -144,3 +144,93 @@ Second review
        datasheet gives the longest kick_en delay after test falls, within
        which a trigger may be late.
      - modes deck with a first burst after test (not written yet)
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as netlists and as burst waveforms at the
+three locked corners and at four more corners of the kit (burst bench,
+schematic, trim at 1.8 V and 27 C of each process).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR14
+     - serious
+     - The pulse was set at one inverter, about half of t_d, which left no
+       gap for the merge and predriver. At ss_cold kicks 1 and 2 left one
+       390 ps gate pulse, so N=2 gave one kick (186 mVpp, 1.1 dB of
+       low-band rejection).
+     - Kick timing budget: each kick a separate gate pulse above VDD/2 for
+       30 to 45% of t_d, at least a third of t_d below 0.3 V between kicks,
+       widths within 10%. A new pulse gate and a static merge (see Kick path
+       in the design notes).
+     - burst bench Kick timing rows at every corner; merge deck at codes 0
+       and 15
+   * - DR15
+     - serious
+     - The window was the first starved inverter's falling delay, which the
+       trim does not hold. At sf all four kicks merged (fc 0.55 GHz), at fs
+       and at ss with 1.62 V and 85 C no kick fired.
+     - A window set by a poly resistor into the close inverter, which does
+       not depend on the N to P ratio or on the trim code.
+     - crossed make target (sf and fs, and the crossings of supply,
+       temperature and passives)
+   * - DR16
+     - serious
+     - At ff with 1.98 V and -40 C f_SW rose to 4.54 GHz and fc to 4.50 GHz.
+       The code 8 delay was 272 ps at ff_hot against 222 ps at typical.
+     - Supply and temperature shares in starve_bias hold t_d at code 8
+       within +-4% over 1.62 to 1.98 V and -40 to 85 C.
+     - drift deck (row drift, every corner and every supply and temperature
+       combination); crossed make target
+   * - DR17
+     - moderate
+     - The trim target (4.18 GHz) is typed from one tank run, and nothing
+       flags it when the tank moves.
+     - A row at typical holds the tank bench's f_o within 1% of the target.
+     - tank bench, row tank_target
+   * - DR18
+     - serious
+     - The burst bench at ss_cold needed about 21 minutes of wall time on a
+       slower machine of the same kind, against its 20-minute limit.
+     - The two rings of each trim step run side by side, one ngspice thread
+       each. The bench's limit is 30 minutes, twice its slowest CPU time.
+     - CPU and wall times recorded in the design notes
+   * - DR19
+     - serious
+     - The first Kick timing budget asked for 80 ps below 0.3 V at codes 0
+       and 15, which code 15 can't give, and the Kick and Switch rows
+       disagreed on the switch.
+     - Codes 0 and 15 need four separate pulses only. The switch is 18 um,
+       which gives 335 mVpp at ss_cold with kicks of about 37% of t_d
+       (burst bench, schematic).
+     - merge deck; swing_n4
+   * - DR20
+     - serious
+     - A trigger that straddles the rise of kick_en after test falls leaves
+       in0 high for as little as 0.1 ns, and 1 to 3 kicks fire.
+     - kick_en rises only while trig is low.
+     - modes deck, both trigger edges swept across the rise of kick_en
+   * - DR21
+     - serious
+     - The trim search alone took 440 s at ss_cold, and a merge or model
+       bench that needed the found code would repeat it.
+     - The Kick timing figures come from the burst bench's own N=4 burst.
+       The merge deck runs at codes 0 and 15, which need no search.
+     - CPU times recorded
+   * - DR22
+     - serious
+     - t_d rose about 0.12%/K on a flat reference (15% from -40 to 85 C).
+     - See DR16. A share proportional to absolute temperature alone left
+       +-7.9% over the five process corners in a fitted model, because the
+       line's temperature slope grows with supply and the supply slope it
+       needs depends on process. Two shares that follow threshold voltage
+       were used instead (design notes, Delay unit and bias).
+     - drift deck

@@ -167,3 +167,85 @@ def test_figure_of_merit():
 def test_garbled_waveforms_fail(time, values):
     with pytest.raises(measure.MeasureError):
         measure.peak_to_peak(time, values)
+
+
+def gate_pulses(starts, widths, time, high=1.8, edge=20e-12):
+    """Trapezoid gate pulses, each width measured at half height."""
+    corners, levels = [0.0], [0.0]
+    for start, width in zip(starts, widths):
+        corners += [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2]
+        levels += [0.0, high, high, 0.0]
+    return np.interp(time, corners, levels)
+
+
+def test_kick_timing_known_train():
+    time = np.arange(0, 3e-9, 1e-12)
+    starts = 0.5e-9 + 240e-12 * np.arange(4)
+    gate = gate_pulses(starts, [90e-12, 90e-12, 90e-12, 90e-12], time)
+    figures = measure.kick_timing(time, gate, 0.9)
+    assert figures["kick_width_min_pct"] == pytest.approx(37.5, abs=0.1)
+    assert figures["kick_width_max_pct"] == pytest.approx(37.5, abs=0.1)
+    assert figures["kick_width_spread_pct"] == pytest.approx(0, abs=0.1)
+    # below 0.3 V from 0.3/1.8 of an edge after one kick to before the next
+    gap = 240e-12 - 90e-12 - 2 * (0.5 - 0.3 / 1.8) * 20e-12
+    assert figures["kick_gap_min_pct"] == pytest.approx(100 * gap / 240e-12, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [(60e-12, 120e-12), (120e-12, 60e-12)])
+def test_kick_timing_unequal_widths_in_both_orders(order):
+    time = np.arange(0, 3e-9, 1e-12)
+    starts = 0.5e-9 + 240e-12 * np.arange(4)
+    widths = [order[0], 90e-12, 90e-12, order[1]]
+    figures = measure.kick_timing(time, gate_pulses(starts, widths, time), 0.9)
+    assert figures["kick_width_min_pct"] == pytest.approx(25, abs=0.1)
+    assert figures["kick_width_max_pct"] == pytest.approx(50, abs=0.1)
+    assert figures["kick_width_spread_pct"] == pytest.approx(100 * 60 / 90, abs=0.2)
+
+
+def test_kick_timing_short_gap_and_merged_kicks():
+    time = np.arange(0, 3e-9, 1e-12)
+    starts = 0.5e-9 + 240e-12 * np.arange(4)
+    narrow = measure.kick_timing(time, gate_pulses(starts, [200e-12] * 4, time), 0.9)
+    gap = 240e-12 - 200e-12 - 2 * (0.5 - 0.3 / 1.8) * 20e-12
+    assert narrow["kick_gap_min_pct"] == pytest.approx(100 * gap / 240e-12, abs=0.1)
+    merged = gate_pulses([0.5e-9, 0.98e-9, 1.22e-9], [460e-12, 90e-12, 90e-12], time)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_timing(time, merged, 0.9)
+
+
+def test_kick_timing_refuses_inverted_and_garbled_gates():
+    time = np.arange(0, 3e-9, 1e-12)
+    starts = 0.5e-9 + 240e-12 * np.arange(4)
+    gate = gate_pulses(starts, [90e-12] * 4, time)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_timing(time, 1.8 - gate, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_timing(time, np.where(time > 2e-9, np.nan, gate), 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_timing(time[:-1], gate, 0.9)
+
+
+def input_pulse(start, time, width=100e-12, high=1.8):
+    return high - gate_pulses([start], [width], time, high)
+
+
+@pytest.mark.parametrize("late", [0, 3])
+def test_merge_skew_picks_the_spread(late):
+    time = np.arange(0, 3e-9, 1e-12)
+    starts = 0.5e-9 + 240e-12 * np.arange(4)
+    delays = [200e-12, 203e-12, 201e-12, 200e-12]
+    delays[late] += 6e-12
+    gate = gate_pulses(starts + np.array(delays), [90e-12] * 4, time)
+    inputs = [input_pulse(start, time) for start in starts]
+    assert measure.merge_skew(time, inputs, gate, 0.9) == pytest.approx(6e-12, abs=0.1e-12)
+
+
+def test_merge_skew_refuses_missing_kicks():
+    time = np.arange(0, 3e-9, 1e-12)
+    starts = 0.5e-9 + 240e-12 * np.arange(4)
+    inputs = [input_pulse(start, time) for start in starts]
+    merged = gate_pulses([0.7e-9], [700e-12], time)
+    with pytest.raises(measure.MeasureError):
+        measure.merge_skew(time, inputs, merged, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.merge_skew(time, inputs[:3] + [np.full_like(time, 1.8)], gate_pulses(starts + 2e-10, [90e-12] * 4, time), 0.9)

@@ -35,15 +35,27 @@ def search(line, target):
 
 
 @pytest.mark.parametrize("expected", [1, 5, 7, 8, 9, 12, 15])
-def test_lowest_code_at_or_above_target(expected):
+def test_nearer_code_when_target_sits_near_the_upper_one(expected):
     line = Line()
-    target = (line.fsw(expected - 1) + line.fsw(expected)) / 2
+    target = line.fsw(expected - 1) + 0.8 * (line.fsw(expected) - line.fsw(expected - 1))
     assert search(line, target).run() == expected
+
+
+@pytest.mark.parametrize("expected", [0, 4, 7, 8, 9, 14])
+def test_nearer_code_when_target_sits_near_the_lower_one(expected):
+    line = Line()
+    target = line.fsw(expected) + 0.2 * (line.fsw(expected + 1) - line.fsw(expected))
+    assert search(line, target).run() == expected
+
+
+def test_target_on_a_code_gives_that_code():
+    line = Line()
+    assert search(line, line.fsw(6)).run() == 6
 
 
 def test_target_in_a_straight_line_needs_few_runs():
     line = Line()
-    target = (line.fsw(10) + line.fsw(11)) / 2
+    target = line.fsw(10) + 0.7 * (line.fsw(11) - line.fsw(10))
     line.runs.clear()
     assert search(line, target).run() == 11
     assert len(line.runs) <= 7
@@ -51,7 +63,7 @@ def test_target_in_a_straight_line_needs_few_runs():
 
 def test_bent_line_walks_to_the_right_code():
     line = Line(lambda code: 40e-12 + 180e-12 * (1.5 - code / 20) ** 2)
-    target = (line.fsw(3) + line.fsw(4)) / 2
+    target = line.fsw(3) + 0.7 * (line.fsw(4) - line.fsw(3))
     assert search(line, target).run() == 4
 
 

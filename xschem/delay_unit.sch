@@ -4,184 +4,192 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -400 40 0 0 {name=p2 lab=out}
-C {devices/opin.sym} -400 80 0 0 {name=p3 lab=p_n}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=en}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=vbn}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=vbp}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vss}
-T {first inverter} 0 -250 0 0 0.2 0.2 {}
-T {second inverter} 400 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MP1 W=36 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=in}
+C {devices/opin.sym} -600 40 0 0 {name=p2 lab=out}
+C {devices/opin.sym} -600 80 0 0 {name=p3 lab=p_n}
+C {devices/ipin.sym} -600 120 0 0 {name=p4 lab=en}
+C {devices/ipin.sym} -600 160 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} -600 200 0 0 {name=p6 lab=vbp}
+C {devices/iopin.sym} -600 240 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -600 280 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 W=36 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l1 sel=true lab=node_p1}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 sel=true lab=vbp}
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l3 sel=true lab=vdd}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 sel=true lab=vdd}
-T {12.6 um2, low vdsat at code 15} 60 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MP2 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sel=true lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sel=true lab=vbp}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sel=true lab=node_p1}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sel=true lab=vdd}
+T {12.6 um2 for matching, lvt for headroom} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -20 0 1 {name=l5 sel=true lab=mid}
-C {devices/lab_pin.sym} -20 -50 0 0 {name=l6 sel=true lab=in}
-C {devices/lab_pin.sym} 20 -80 0 1 {name=l7 sel=true lab=node_p1}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l8 sel=true lab=vdd}
-T {wide so starving sets the edge} 60 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MN1 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 sel=true lab=node_p1}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sel=true lab=in}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l7 sel=true lab=mid}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sel=true lab=vdd}
+T {wide so starving sets the edge} 440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN1 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 20 0 1 {name=l9 sel=true lab=mid}
-C {devices/lab_pin.sym} -20 50 0 0 {name=l10 sel=true lab=in}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l11 sel=true lab=node_n1}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l12 sel=true lab=vss}
-T {wide so starving sets the edge} 60 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN2 W=36 L=0.35 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 sel=true lab=mid}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sel=true lab=in}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l11 sel=true lab=node_n1}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l12 sel=true lab=vss}
+T {wide so starving sets the edge} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN2 W=36 L=0.35 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 120 0 1 {name=l13 sel=true lab=node_n1}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l14 sel=true lab=vbn}
-C {devices/lab_pin.sym} 20 180 0 1 {name=l15 sel=true lab=vss}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l16 sel=true lab=vss}
-T {12.6 um2, low vdsat at code 15} 60 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MP3 W=36 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 sel=true lab=node_n1}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sel=true lab=vbn}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 sel=true lab=vss}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 sel=true lab=vss}
+T {12.6 um2 for matching} 1240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP3 W=36 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -120 0 1 {name=l17 sel=true lab=node_p2}
-C {devices/lab_pin.sym} 380 -150 0 0 {name=l18 sel=true lab=vbp}
-C {devices/lab_pin.sym} 420 -180 0 1 {name=l19 sel=true lab=vdd}
-C {devices/lab_pin.sym} 420 -150 0 1 {name=l20 sel=true lab=vdd}
-T {12.6 um2, low vdsat at code 15} 460 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -50 0 0 {name=MP4 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sel=true lab=vbp}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 sel=true lab=node_p2}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 sel=true lab=vdd}
+T {as the first stage} 1640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP4 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -20 0 1 {name=l21 sel=true lab=out}
-C {devices/lab_pin.sym} 380 -50 0 0 {name=l22 sel=true lab=mid}
-C {devices/lab_pin.sym} 420 -80 0 1 {name=l23 sel=true lab=node_p2}
-C {devices/lab_pin.sym} 420 -50 0 1 {name=l24 sel=true lab=vdd}
-T {wide so starving sets the edge} 460 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MN3 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 sel=true lab=node_p2}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 sel=true lab=mid}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 sel=true lab=out}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 sel=true lab=vdd}
+T {as the first stage} 2040 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN3 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 20 0 1 {name=l25 sel=true lab=out}
-C {devices/lab_pin.sym} 380 50 0 0 {name=l26 sel=true lab=mid}
-C {devices/lab_pin.sym} 420 80 0 1 {name=l27 sel=true lab=node_n2}
-C {devices/lab_pin.sym} 420 50 0 1 {name=l28 sel=true lab=vss}
-T {wide so starving sets the edge} 460 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MN4 W=36 L=0.35 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 270 0 1 {name=l25 sel=true lab=out}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l26 sel=true lab=mid}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l27 sel=true lab=node_n2}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l28 sel=true lab=vss}
+T {as the first stage} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN4 W=36 L=0.35 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 120 0 1 {name=l29 sel=true lab=node_n2}
-C {devices/lab_pin.sym} 380 150 0 0 {name=l30 sel=true lab=vbn}
-C {devices/lab_pin.sym} 420 180 0 1 {name=l31 sel=true lab=vss}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l32 sel=true lab=vss}
-T {12.6 um2, low vdsat at code 15} 460 100 0 0 0.2 0.2 {}
-T {sharpen in and mid for the pulse nand} 800 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -350 0 0 {name=MP5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 -320 0 1 {name=l33 sel=true lab=in_n}
-C {devices/lab_pin.sym} 780 -350 0 0 {name=l34 sel=true lab=in}
-C {devices/lab_pin.sym} 820 -380 0 1 {name=l35 sel=true lab=vdd}
-C {devices/lab_pin.sym} 820 -350 0 1 {name=l36 sel=true lab=vdd}
-T {small, light load on the line} 860 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=MN5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 -280 0 1 {name=l37 sel=true lab=in_n}
-C {devices/lab_pin.sym} 780 -250 0 0 {name=l38 sel=true lab=in}
-C {devices/lab_pin.sym} 820 -220 0 1 {name=l39 sel=true lab=vss}
-C {devices/lab_pin.sym} 820 -250 0 1 {name=l40 sel=true lab=vss}
-T {small, light load on the line} 860 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -350 0 0 {name=MP6 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 -320 0 1 {name=l41 sel=true lab=in_sharp}
-C {devices/lab_pin.sym} 880 -350 0 0 {name=l42 sel=true lab=in_n}
-C {devices/lab_pin.sym} 920 -380 0 1 {name=l43 sel=true lab=vdd}
-C {devices/lab_pin.sym} 920 -350 0 1 {name=l44 sel=true lab=vdd}
-T {sharp edge into the nand} 960 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -250 0 0 {name=MN6 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 -280 0 1 {name=l45 sel=true lab=in_sharp}
-C {devices/lab_pin.sym} 880 -250 0 0 {name=l46 sel=true lab=in_n}
-C {devices/lab_pin.sym} 920 -220 0 1 {name=l47 sel=true lab=vss}
-C {devices/lab_pin.sym} 920 -250 0 1 {name=l48 sel=true lab=vss}
-T {sharp edge into the nand} 960 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -350 0 0 {name=MP7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -320 0 1 {name=l49 sel=true lab=mid_n}
-C {devices/lab_pin.sym} 980 -350 0 0 {name=l50 sel=true lab=mid}
-C {devices/lab_pin.sym} 1020 -380 0 1 {name=l51 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1020 -350 0 1 {name=l52 sel=true lab=vdd}
-T {small, light load on the line} 1060 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MN7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 -280 0 1 {name=l53 sel=true lab=mid_n}
-C {devices/lab_pin.sym} 980 -250 0 0 {name=l54 sel=true lab=mid}
-C {devices/lab_pin.sym} 1020 -220 0 1 {name=l55 sel=true lab=vss}
-C {devices/lab_pin.sym} 1020 -250 0 1 {name=l56 sel=true lab=vss}
-T {small, light load on the line} 1060 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -350 0 0 {name=MP8 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1120 -320 0 1 {name=l57 sel=true lab=mid_sharp}
-C {devices/lab_pin.sym} 1080 -350 0 0 {name=l58 sel=true lab=mid_n}
-C {devices/lab_pin.sym} 1120 -380 0 1 {name=l59 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1120 -350 0 1 {name=l60 sel=true lab=vdd}
-T {sharp edge into the nand} 1160 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MN8 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1120 -280 0 1 {name=l61 sel=true lab=mid_sharp}
-C {devices/lab_pin.sym} 1080 -250 0 0 {name=l62 sel=true lab=mid_n}
-C {devices/lab_pin.sym} 1120 -220 0 1 {name=l63 sel=true lab=vss}
-C {devices/lab_pin.sym} 1120 -250 0 1 {name=l64 sel=true lab=vss}
-T {sharp edge into the nand} 1160 -300 0 0 0.2 0.2 {}
-T {pulse nand} 800 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 50 0 0 {name=MP9 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 80 0 1 {name=l65 sel=true lab=p_n}
-C {devices/lab_pin.sym} 780 50 0 0 {name=l66 sel=true lab=in_sharp}
-C {devices/lab_pin.sym} 820 20 0 1 {name=l67 sel=true lab=vdd}
-C {devices/lab_pin.sym} 820 50 0 1 {name=l68 sel=true lab=vdd}
-T {restores p_n within the pulse} 860 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 50 0 0 {name=MP10 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 80 0 1 {name=l69 sel=true lab=p_n}
-C {devices/lab_pin.sym} 980 50 0 0 {name=l70 sel=true lab=mid_sharp}
-C {devices/lab_pin.sym} 1020 20 0 1 {name=l71 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1020 50 0 1 {name=l72 sel=true lab=vdd}
-T {restores p_n within the pulse} 1060 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 50 0 0 {name=MP11 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 80 0 1 {name=l73 sel=true lab=p_n}
-C {devices/lab_pin.sym} 1180 50 0 0 {name=l74 sel=true lab=en}
-C {devices/lab_pin.sym} 1220 20 0 1 {name=l75 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1220 50 0 1 {name=l76 sel=true lab=vdd}
-T {restores p_n within the pulse} 1260 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MN9 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l77 sel=true lab=p_n}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l78 sel=true lab=in_sharp}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l79 sel=true lab=stack1}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l80 sel=true lab=vss}
-T {stack of three into the merge} 860 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN10 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l81 sel=true lab=stack1}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l82 sel=true lab=mid_sharp}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l83 sel=true lab=stack2}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l84 sel=true lab=vss}
-T {stack of three into the merge} 860 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN11 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l85 sel=true lab=stack2}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l86 sel=true lab=en}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l87 sel=true lab=vss}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l88 sel=true lab=vss}
-T {stack of three into the merge} 860 350 0 0 0.2 0.2 {}
-T {dummy gate on mid, matches the line load on out} 1400 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -350 0 0 {name=MP12 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 -320 0 1 {name=l89 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1380 -350 0 0 {name=l90 sel=true lab=mid}
-C {devices/lab_pin.sym} 1420 -380 0 1 {name=l91 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1420 -350 0 1 {name=l92 sel=true lab=vdd}
-T {mid load equals out load} 1460 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -250 0 0 {name=MN12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 -280 0 1 {name=l93 sel=true lab=vss}
-C {devices/lab_pin.sym} 1380 -250 0 0 {name=l94 sel=true lab=mid}
-C {devices/lab_pin.sym} 1420 -220 0 1 {name=l95 sel=true lab=vss}
-C {devices/lab_pin.sym} 1420 -250 0 1 {name=l96 sel=true lab=vss}
-T {mid load equals out load} 1460 -300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l29 sel=true lab=node_n2}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l30 sel=true lab=vbn}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l31 sel=true lab=vss}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l32 sel=true lab=vss}
+T {as the first stage} 440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP5 W=2.66 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.3857 as=0.7714 pd=3.24 ps=6.48 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l33 sel=true lab=vdd}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l34 sel=true lab=mid}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l35 sel=true lab=vdd}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l36 sel=true lab=vdd}
+T {mid loaded as in is} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN5 W=1.34 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.1943 as=0.3886 pd=1.92 ps=3.84 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l37 sel=true lab=vss}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 sel=true lab=mid}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l39 sel=true lab=vss}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l40 sel=true lab=vss}
+T {mid loaded as in is} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MP6 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l41 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 sel=true lab=in}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=l43 sel=true lab=in_n}
+C {devices/lab_pin.sym} 1620 300 0 1 {name=l44 sel=true lab=vdd}
+T {light load on in} 1640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MP7 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l45 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 sel=true lab=en}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l47 sel=true lab=in_n}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l48 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN6 W=2 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l49 sel=true lab=in_n}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l50 sel=true lab=in}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l51 sel=true lab=en_foot}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l52 sel=true lab=vss}
+T {en keeps in_n high when off} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MN7 W=2 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l53 sel=true lab=en_foot}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l54 sel=true lab=en}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l55 sel=true lab=vss}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l56 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP8 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l57 sel=true lab=vdd}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l58 sel=true lab=in_n}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l59 sel=true lab=open}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l60 sel=true lab=vdd}
+T {drives the window resistor} 840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN8 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 sel=true lab=open}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 sel=true lab=in_n}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 sel=true lab=vss}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MP9 W=3 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l65 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 sel=true lab=open}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l67 sel=true lab=open_b}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l68 sel=true lab=vdd}
+T {two stages, balance the close inverter} 1640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MN9 W=1.5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.2175 as=0.435 pd=2.08 ps=4.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l69 sel=true lab=open_b}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 sel=true lab=open}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 sel=true lab=vss}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MP10 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l73 sel=true lab=vdd}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l74 sel=true lab=open_b}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l75 sel=true lab=open_late}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l76 sel=true lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN10 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l77 sel=true lab=open_late}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l78 sel=true lab=open_b}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l79 sel=true lab=vss}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l80 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 900 0 0 {name=R1 L=5.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 870 0 1 {name=l81 sel=true lab=window}
+C {devices/lab_pin.sym} 800 930 0 1 {name=l82 sel=true lab=open}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l83 sel=true lab=vss}
+T {5.9 um, about 6.4 kohm with the close inverter gate sets the kick width} 840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP11 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l84 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l85 sel=true lab=window}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l86 sel=true lab=close_n}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l87 sel=true lab=vdd}
+T {its gate is the window capacitance} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MN11 W=5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l88 sel=true lab=close_n}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l89 sel=true lab=window}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l90 sel=true lab=vss}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l91 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MP12 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=l92 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l93 sel=true lab=open_late}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l94 sel=true lab=p_n}
+C {devices/lab_pin.sym} 2020 900 0 1 {name=l95 sel=true lab=vdd}
+T {holds p_n between bursts} 2040 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP13 W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l96 sel=true lab=vdd}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l97 sel=true lab=close_n}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l98 sel=true lab=p_n}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l99 sel=true lab=vdd}
+T {ends the pulse as fast as it starts} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MN12 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l100 sel=true lab=p_n}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l101 sel=true lab=open_late}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l102 sel=true lab=stack}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l103 sel=true lab=vss}
+T {pulls p_n through the merge input} 440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN13 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l104 sel=true lab=stack}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l105 sel=true lab=close_n}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l106 sel=true lab=vss}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l107 sel=true lab=vss}
+T {two starved inverters set t_d} -600 -120 0 0 0.25 0.25 {}
+T {p_n is low from the rise of in until the window resistor has charged the close inverter} -600 -160 0 0 0.25 0.25 {}

@@ -27,7 +27,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 -600 0 0 {name=R1 L=70 model=res_high_
 C {devices/lab_pin.sym} 300 -630 0 1 {name=l3 lab=test_buffered}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l4 lab=test_delayed}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l5 lab=vss}
-T {about 70 kohm, 6 to 8 ns hold-off} 370 -610 0 0 0.2 0.2 {}
+T {about 70 kohm, kick_en rises 6 to 9.3 ns after test falls} 370 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -350 0 0 {name=M1 W=5 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l6 lab=vss}
@@ -39,11 +39,36 @@ C {sky130_stdcells/inv_1.sym} 700 -600 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPW
 C {devices/lab_pin.sym} 660 -600 0 0 {name=l10 lab=test_delayed}
 C {devices/lab_pin.sym} 740 -600 0 1 {name=l11 lab=test_delayed_n}
 T {squares the slow ramp} 660 -560 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2b_2.sym} 1000 -600 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_2.sym} 1000 -600 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 940 -620 0 0 {name=l12 lab=test}
-C {devices/lab_pin.sym} 940 -580 0 0 {name=l13 lab=test_delayed_n}
+C {devices/lab_pin.sym} 940 -580 0 0 {name=l13 lab=kick_armed_n}
 C {devices/lab_pin.sym} 1060 -600 0 1 {name=l14 lab=kick_en}
-T {falls with test, rises after the rc} 960 -560 0 0 0.2 0.2 {}
+T {one stage from test, 2x drive for the kick gates} 960 -560 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 -450 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 -450 0 0 {name=l152 lab=test}
+C {devices/lab_pin.sym} 40 -450 0 1 {name=l153 lab=test_n}
+T {gate of the charge pfet} -40 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -450 0 0 {name=M31 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 -480 0 1 {name=l154 lab=vdd}
+C {devices/lab_pin.sym} 520 -420 0 1 {name=l155 lab=test_delayed}
+C {devices/lab_pin.sym} 480 -450 0 0 {name=l156 lab=test_n}
+C {devices/lab_pin.sym} 520 -450 0 1 {name=l157 lab=vdd}
+T {charges the rc within 0.3 ns, so a short test pulse still gets the whole hold-off} 570 -460 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1000 -450 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 940 -470 0 0 {name=l158 lab=kick_set}
+C {devices/lab_pin.sym} 940 -430 0 0 {name=l159 lab=kick_en}
+C {devices/lab_pin.sym} 1060 -450 0 1 {name=l160 lab=kick_armed_n}
+T {set-reset latch with x3, reset by test} 960 -410 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1300 -600 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1260 -600 0 0 {name=l161 lab=test_delayed_n}
+C {devices/lab_pin.sym} 1340 -600 0 1 {name=l162 lab=hold_off}
+T {high while the hold-off runs} 1260 -560 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1300 -450 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1240 -470 0 0 {name=l163 lab=trig}
+C {devices/lab_pin.sym} 1240 -430 0 0 {name=l164 lab=hold_off}
+C {devices/lab_pin.sym} 1360 -450 0 1 {name=l165 lab=kick_set}
+T {sets only while trig is low, one stage from trig to keep the race short} 1260 -410 0 0 0.2 0.2 {}
 T {ring selection} -80 -260 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2b_1.sym} 0 -150 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -60 -170 0 0 {name=l15 lab=kick_en}

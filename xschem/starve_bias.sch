@@ -15,44 +15,88 @@ C {devices/iopin.sym} -600 280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 320 0 0 {name=p9 lab=vss}
 T {reference leg} -300 -250 0 0 0.2 0.2 {}
 T {supply share} -700 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -700 -150 0 0 {name=R1 L=560 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 -150 0 0 {name=R1 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -700 -180 0 1 {name=l1 sel=true lab=vdd}
-C {devices/lab_pin.sym} -700 -120 0 1 {name=l2 sel=true lab=supply_sense}
+C {devices/lab_pin.sym} -700 -120 0 1 {name=l2 sel=true lab=supply_top}
 C {devices/lab_pin.sym} -720 -150 0 0 {name=l3 sel=true lab=vss}
-T {sets the vdd share} -670 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -700 0 0 0 {name=MN1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -680 -30 0 1 {name=l4 sel=true lab=supply_sense}
-C {devices/lab_pin.sym} -720 0 0 0 {name=l5 sel=true lab=supply_sense}
-C {devices/lab_pin.sym} -680 30 0 1 {name=l6 sel=true lab=vss}
+T {sets the supply slope} -670 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 0 0 0 {name=MN1 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -680 -30 0 1 {name=l4 sel=true lab=supply_top}
+C {devices/lab_pin.sym} -720 0 0 0 {name=l5 sel=true lab=supply_top}
+C {devices/lab_pin.sym} -680 30 0 1 {name=l6 sel=true lab=supply_sense}
 C {devices/lab_pin.sym} -680 0 0 1 {name=l7 sel=true lab=vss}
-T {diode for the vdd share} -640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MN2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {two diodes, so the share tracks the thresholds} -640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=MN21 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -680 70 0 1 {name=l102 sel=true lab=supply_sense}
+C {devices/lab_pin.sym} -720 100 0 0 {name=l103 sel=true lab=supply_sense}
+C {devices/lab_pin.sym} -680 130 0 1 {name=l104 sel=true lab=vss}
+C {devices/lab_pin.sym} -680 100 0 1 {name=l105 sel=true lab=vss}
+T {wide and long, weak inversion} -640 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MN2 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -480 -30 0 1 {name=l8 sel=true lab=iref}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l9 sel=true lab=supply_sense}
 C {devices/lab_pin.sym} -480 30 0 1 {name=l10 sel=true lab=vss}
 C {devices/lab_pin.sym} -480 0 0 1 {name=l11 sel=true lab=vss}
-T {takes the share out of iref} -440 -50 0 0 0.2 0.2 {}
+T {twice the diode, takes 2.5 uA out of iref} -440 -50 0 0 0.2 0.2 {}
+T {temperature share} -1100 -250 0 0 0.2 0.2 {}
+T {vdd less three thresholds across R4, so the share grows with heat, most at high vdd} -1100 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 -150 0 0 {name=MP4 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1080 -180 0 1 {name=l106 sel=true lab=vdd}
+C {devices/lab_pin.sym} -1120 -150 0 0 {name=l107 sel=true lab=share_gate}
+C {devices/lab_pin.sym} -1080 -120 0 1 {name=l108 sel=true lab=share_gate}
+C {devices/lab_pin.sym} -1080 -150 0 1 {name=l109 sel=true lab=vdd}
+T {lvt, so the share turns on near 1.4 V} -1040 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1100 -50 0 0 {name=R4 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1100 -80 0 1 {name=l110 sel=true lab=share_gate}
+C {devices/lab_pin.sym} -1100 -20 0 1 {name=l111 sel=true lab=share_mid}
+C {devices/lab_pin.sym} -1120 -50 0 0 {name=l112 sel=true lab=vss}
+T {share of 0.4 uA at 1.8 V, 27 C} -1070 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 50 0 0 {name=MN22 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1080 20 0 1 {name=l113 sel=true lab=share_mid}
+C {devices/lab_pin.sym} -1120 50 0 0 {name=l114 sel=true lab=share_mid}
+C {devices/lab_pin.sym} -1080 80 0 1 {name=l115 sel=true lab=share_low}
+C {devices/lab_pin.sym} -1080 50 0 1 {name=l116 sel=true lab=vss}
+T {as MN1, so both stacks track} -1040 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 150 0 0 {name=MN23 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -1080 120 0 1 {name=l117 sel=true lab=share_low}
+C {devices/lab_pin.sym} -1120 150 0 0 {name=l118 sel=true lab=share_low}
+C {devices/lab_pin.sym} -1080 180 0 1 {name=l119 sel=true lab=vss}
+C {devices/lab_pin.sym} -1080 150 0 1 {name=l120 sel=true lab=vss}
+T {as MN21} -1040 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -150 0 0 {name=MP5 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -880 -180 0 1 {name=l121 sel=true lab=vdd}
+C {devices/lab_pin.sym} -920 -150 0 0 {name=l122 sel=true lab=share_gate}
+C {devices/lab_pin.sym} -880 -120 0 1 {name=l123 sel=true lab=iref}
+C {devices/lab_pin.sym} -880 -150 0 1 {name=l124 sel=true lab=vdd}
+T {2.5 times the diode, into iref} -840 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -300 0 0 0 {name=R2 L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -30 0 1 {name=l12 sel=true lab=iref}
 C {devices/lab_pin.sym} -300 30 0 1 {name=l13 sel=true lab=mirror_gate}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l14 sel=true lab=vss}
 T {drop sets the cascode bias} -270 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MN3 W=26.46 L=0.5 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
-ad=3.8367 as=4.263 pd=31.68 ps=35.2 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MN3 W=27.93 L=0.5 nf=19 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.263 as=4.263 pd=35.2 ps=35.2 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -280 120 0 1 {name=l15 sel=true lab=mirror_gate}
 C {devices/lab_pin.sym} -320 150 0 0 {name=l16 sel=true lab=iref}
 C {devices/lab_pin.sym} -280 180 0 1 {name=l17 sel=true lab=reference_tail}
 C {devices/lab_pin.sym} -280 150 0 1 {name=l18 sel=true lab=vss}
 T {low-voltage cascode} -240 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 250 0 0 {name=MN4 W=26.46 L=2 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
-ad=3.8367 as=4.263 pd=31.68 ps=35.2 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -300 250 0 0 {name=MN4 W=27.93 L=2 nf=19 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.263 as=4.263 pd=35.2 ps=35.2 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -280 220 0 1 {name=l19 sel=true lab=reference_tail}
 C {devices/lab_pin.sym} -320 250 0 0 {name=l20 sel=true lab=mirror_gate}
 C {devices/lab_pin.sym} -280 280 0 1 {name=l21 sel=true lab=vss}
 C {devices/lab_pin.sym} -280 250 0 1 {name=l22 sel=true lab=vss}
 T {reference, long for matching} -240 200 0 0 0.2 0.2 {}
+T {19 fingers against 18 at code 8, so} -240 215 0 0 0.2 0.2 {}
+T {the shares leave t_d near 1/f_o at code 8} -240 230 0 0 0.2 0.2 {}
 T {trim dac} 0 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MN5 W=14.7 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad=2.1315 as=2.5578 pd=17.6 ps=21.12 nrd=0 nrs=0 sa=0 sb=0 sd=0}
@@ -88,7 +132,7 @@ C {devices/lab_pin.sym} 220 120 0 1 {name=l39 sel=true lab=tail_bit0}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l40 sel=true lab=mirror_gate}
 C {devices/lab_pin.sym} 220 180 0 1 {name=l41 sel=true lab=vss}
 C {devices/lab_pin.sym} 220 150 0 1 {name=l42 sel=true lab=vss}
-T {1 units of current} 260 100 0 0 0.2 0.2 {}
+T {1 unit of current} 260 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MN10 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l43 sel=true lab=vbp}

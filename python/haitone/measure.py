@@ -94,6 +94,54 @@ def pulse_fsw(time, gate, level):
     return 3.0 / (rising[3] - rising[0])
 
 
+def kick_timing(time, gate, level, low=0.3):
+    """Kick timing of one burst at the switch gate, each figure a share of t_d in percent.
+
+    t_d is the mean spacing of the first four rising crossings of level. Widths are taken
+    at level, and a gap is the longest stretch below low between two kicks.
+    """
+    time, gate = _checked(time, gate)
+    rising = crossings(time, gate, level, 1)
+    falling = crossings(time, gate, level, -1)
+    if len(rising) < 4:
+        raise MeasureError(f"the switch gate crosses {len(rising)} times, and 4 kicks are needed")
+    falling = falling[falling > rising[0]]
+    if len(falling) < 4 or np.any(falling[:4] < rising[:4]) or np.any(falling[:3] > rising[1:4]):
+        raise MeasureError("the switch gate does not fall once after each kick")
+    unit = (rising[3] - rising[0]) / 3
+    widths = falling[:4] - rising[:4]
+    below_up = crossings(time, gate, low, 1)
+    below_down = crossings(time, gate, low, -1)
+    gaps = []
+    for end, start in zip(falling[:3], rising[1:4]):
+        downs = below_down[(below_down > end) & (below_down < start)]
+        ups = below_up[(below_up > end) & (below_up < start)]
+        stretches = [min(ups[ups > down], default=start) - down for down in downs]
+        if not stretches:
+            raise MeasureError("the switch gate stays above the low level between two kicks")
+        gaps.append(max(stretches))
+    return {
+        "kick_width_min_pct": 100 * widths.min() / unit,
+        "kick_width_max_pct": 100 * widths.max() / unit,
+        "kick_width_spread_pct": 100 * np.ptp(widths) / widths.mean(),
+        "kick_gap_min_pct": 100 * min(gaps) / unit,
+    }
+
+
+def merge_skew(time, inputs, gate, level):
+    """Spread of the delays from each p_k_n falling edge to the k-th rising edge of the gate."""
+    rising = crossings(time, gate, level, 1)
+    if len(rising) != len(inputs):
+        raise MeasureError(f"the switch gate rises {len(rising)} times for {len(inputs)} kicks")
+    delays = []
+    for pulse, edge in zip(inputs, rising):
+        falls = crossings(time, pulse, level, -1)
+        if len(falls) != 1:
+            raise MeasureError(f"a merge input falls {len(falls)} times, not once")
+        delays.append(edge - falls[0])
+    return float(np.ptp(delays))
+
+
 def peak_to_peak(time, values):
     time, values = _checked(time, values)
     return float(values.max() - values.min())

@@ -1,4 +1,4 @@
-"""Trim search: the lowest code whose f_SW, predicted from tester counts, reaches the tank's f_o."""
+"""Trim search: the code whose f_SW, predicted from tester counts, lies nearest the tank's f_o."""
 
 import math
 
@@ -76,8 +76,12 @@ class Search:
                 if self.fsw(code) > self.target:
                     raise TrimError(f"target {self.target / 1e9:.3f} GHz lies below the trim range")
                 return code
-            if self.fsw(code - 1) >= self.target:
+            below = self.fsw(code - 1)
+            if below >= self.target:
                 code -= 1
                 continue
+            # the target lies between two codes: take the nearer one on a log scale
+            if self.target / below < self.fsw(code) / self.target:
+                return code - 1
             return code
         raise TrimError(f"no code confirmed after {self.max_confirms} steps")
