@@ -53,16 +53,35 @@ Shallow p_n at ss_cold
 
 Window from a poly resistor
    Every starved window either followed the N to P ratio or the bias current.
-   The window is now the delay of a res_high_po_0p35 resistor (5.9 um) into
+   The window is now the delay of a res_high_po_0p69 resistor (10 um) into
    the gate of the close inverter, driven from the first sharp copy of in,
    with two inverters on the opening side to balance the close inverter. The
    resistor is 7% higher at ss_cold and 9% lower at ff_hot, which about
-   matches the merge's extra narrowing at ss_cold. Gate pulses: 41.8 to 43.2%
-   of t_d at tt, 37.7 to 41.7% at ss_cold, 38.5 to 38.9% at sf, 45.2 to 46.7%
-   at fs and 38.7 to 39.8% at ff_hot (code 12), and four separate pulses at
-   code 15 at every one of these corners. The window no longer scales with
-   the trim code, which the Kick timing budget does not need, because the
-   trim brings t_d to about 240 ps at every corner.
+   matches the merge's extra narrowing at ss_cold. Gate pulses: 40.6 to 42.1%
+   of t_d at tt, 39.0 to 42.1% at ss_cold, 33.7 to 35.6% at sf, 44.6 to 48.2%
+   at fs and 40.7 to 43.2% at ff_hot (code 12, t_d of 192 ps), and four
+   separate pulses at code 15 at every one of these corners. The window no
+   longer scales with the trim code, which the Kick timing budget does not
+   need, because the trim brings t_d to about 240 ps at every corner. A
+   0.35 um resistor of 5.9 um gave the same widths, and was widened for
+   matching.
+
+Merge with equal rise and fall
+   A merge sized by a search over the six stage widths changed the width of a
+   100 ps input pulse by no more than 5 ps at tt, ss_cold, ff_hot, sf and fs
+   (switch-driver bench), and passed 85 ps at ss_cold. In the whole chip the
+   gate pulses at ss_cold then had to be as wide as the p_n pulses, and
+   p_n pulses under about 110 ps at ss_cold did not reach ground, so the
+   gate came out at 47 to 53% of t_d there whenever it was wide enough to
+   fire. The narrowing merge was kept; it trims about 30 ps off a deep
+   125 ps p_n pulse at ss_cold and about 8 ps at tt.
+
+kick_en too slow for the first kicks
+   With kick_en driving 48 um of gates in the merge, at ss_cold a trigger
+   that rose up to 460 ps before kick_en gave 2 or 3 kicks, because kick_en
+   reached the merge after in0 had launched the burst (modes deck). An
+   inverter pair inside switch_driver now buffers kick_en, so the latch sees
+   3 um, and every swept trigger gives four kicks or none at ss_cold.
 
 First kick at ss_cold
    At ss_cold kick 1 is 4 to 5 ps ahead of the others at the first merge
@@ -168,6 +187,39 @@ Bias lines that follow the switching rate
    typical. Thirty 10 x 10 um MOS capacitors on each line bring it to about
    1% in the same whole-chip run.
 
+A share proportional to absolute temperature leaves +-8% of drift
+   The line's temperature slope grows with supply, and the supply
+   correction it needs depends on process, so a share that adds the same
+   current at every supply can't cancel both. In a model fitted to the
+   transients (within 0.7 points) the best such share with a supply share
+   left +-7.9% over tt, ss, ff, sf and fs. Two threshold stacks fed from vdd
+   replace it: one subtracted from the reference below two NMOS thresholds,
+   one added below an lvt PMOS and two NMOS thresholds. Both follow
+   threshold, supply and temperature together, with no loop.
+
+Fast trim range at ss_cold after the shares
+   The shares raised the code 15 current at ss_cold and the fast range fell
+   to 25.6%. A 19-finger reference leg lowers the DAC current by about 5% and
+   restores 26.9% (trim bench, schematic).
+
+Drift deck lost its first delay
+   Each tran in a .control block writes a plot of its own, and reset applies
+   .temp again. The deck keeps each delay in a variable and sets the
+   temperature after reset.
+
+Headroom deck reported a diode
+   The vbp diode showed 74 mV of V_DS - V_dsat at ff_hot, but a diode can't
+   leave saturation. The deck lists only devices whose drain is set
+   elsewhere.
+
+Unit 1 faster than the others
+   In the rebuilt line unit 1 was 11 ps faster than units 2 to 4 at ss_cold
+   (221.4 against 232 ps), which a second lead unit did not change. Its
+   input, line_start, carried no wire load while o1 to o4 carry 10 fF
+   between blocks. A 1.8 x 1 um MOS load on line_start brings unit 1 within
+   0.2 ps at ss_cold and 3 ps at tt, and the ring prediction at tt went from
+   1.45% to 0.54% (burst bench, schematic).
+
 Switch driver
 -------------
 
@@ -248,6 +300,34 @@ Metastable operating point
    resolves within about 40 ns of transient, so idle currents are read
    after that.
 
+Mode control
+------------
+
+Trigger cut short at the end of the hold-off
+   in0 was trig gated by kick_en, so a trigger that straddled the rise of
+   kick_en left a narrow in0 pulse that the line carried part way. kick_en
+   now comes from a set-reset latch of two NOR2 cells that sets only while
+   trig is low, so a trigger that is high when the hold-off ends is ignored
+   whole.
+
+Hold-off lost after a short test pulse
+   The hold-off resistor charged its node as slowly as it discharged it.
+   With 0.5 ns of test, kick_en rose 0.21 ns after test fell and ring edges
+   still in the line fired 14 kicks at tt (modes deck on the first cut). A
+   4 um pfet now charges the node within 0.3 ns while test is high. A 1 um
+   pfet left the hold-off about 1 ns short.
+
+Latch decision ahead of the rise of kick_en
+   With a kit reset latch behind and2b gates, the decision came 330 to
+   390 ps before kick_en rose at tt, and at ss_cold earlier than a sweep of
+   +-t_d could reach. Two NOR2 gates and a set gate one stage from trig
+   bring it to about 250 ps (tt) and 300 ps (ss_cold), and the sweep covers
+   +-2 t_d.
+
+CPU time of the modes deck
+   Nine chips in one transient took 460 s at tt, because every chip took the
+   smallest time step of any. One chip a run takes 160 to 240 s a corner.
+
 Benches
 -------
 
@@ -272,3 +352,18 @@ Tank resonance with the package wire
    The tank bench gives f_o of 4.18 GHz at typical with the 1 nH package
    wire between the out pad and the DC block, where the plan expected
    3.83 GHz without it. The trim target follows the bench with the wire.
+
+Trim rounded up to the next code
+   With the drift held, rounding the trim up no longer protects ff_hot, where
+   the tank resonance is 4.48 GHz. Code 9 was the lowest at or above
+   4.18 GHz at ff with 1.8 V and 27 C (4.43 GHz, against 4.11 GHz at code 8),
+   and fc at ff_hot came out at 4.40 GHz, on its limit (burst bench,
+   schematic). The trim procedure now takes the code nearer the target on a
+   log scale, which bounds the residual to half a step either way.
+
+CPU time of the rebuilt benches
+   Measured with ``signoff sim`` while other simulations shared the machine:
+   burst 457 s of wall time and 583 s of CPU at tt, 527 s and 708 s at
+   ff_hot; the two ring runs of a trim step now run side by side. The
+   burst bench's limit is 30 minutes. The modes deck takes 160 to 240 s of
+   CPU a corner on one thread.

@@ -234,3 +234,207 @@ schematic, trim at 1.8 V and 27 C of each process).
        needs depends on process. Two shares that follow threshold voltage
        were used instead (design notes, Delay unit and bias).
      - drift deck
+
+Review of the rebuilt kick path, bias shares and kick_en latch
+--------------------------------------------------------------
+
+The plan for the rebuilt kick path, the bias shares and the kick_en latch was
+read before they were built, by hand and with short ngspice runs on the
+first-cut netlists and on realizations sized for the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR23
+     - serious
+     - A short test pulse never charged the RC hold-off. With test high for
+       1 ns and no trigger, kick_en rose 0.21 ns after test fell and the
+       gate crossed VDD/2 three times (tt, first cut).
+     - A 4 um pfet charges the hold-off node while test is high; the
+       resistor alone discharges it.
+     - modes deck, test pulses of 0.5 to 8 ns at codes 8 and 0, row
+       modes_stray_kicks
+   * - DR24
+     - moderate
+     - With the high resistor corner kick_en rose 8.65 ns after test fell at
+       ss_cold, not 7.6 ns as documented.
+     - The modes deck measures the rise at each corner (9.83 ns at ss_cold)
+       and centres its sweep on it. The README asks for trig low for 11 ns
+       after test falls.
+     - modes deck, figure kick_en_delay_ns
+   * - DR25
+     - serious
+     - Both window edges were timed from the slow starved ramp on in. With
+       the planned side pair the window share of t_d ran from 0.41 to 0.63
+       over the corners, and kicks were lost at ss_cold and sf.
+     - The window was rebuilt from a poly resistor into the close inverter,
+       fed from a sharp copy of in (design notes, Kick path). The matched
+       side pairs proposed in the reading were not built.
+     - burst bench Kick timing rows; crossed make target
+   * - DR26
+     - moderate
+     - Unit 1 was faster than units 2 to 4, which put pulse-mode f_SW off
+       the ring prediction.
+     - line_start got a MOS load that stands in for the wire load on o1 to
+       o4, which brought unit 1 within 0.2 ps at ss_cold. A second lead unit
+       did not help.
+     - burst bench, ring_prediction
+   * - DR27
+     - moderate
+     - A temperature share added at the reference node raises the cascode
+       gates of the DAC through R2 and could push code 15 out of saturation
+       at ss_cold.
+     - The shares as built keep the reference-leg current between 7.5 and
+       8.7 uA, so the drop on R2 barely moves.
+     - headroom deck at tt, ss_cold and ff_hot, codes 0 and 15
+   * - DR28
+     - moderate
+     - The added devices and a fine trigger sweep push CPU time past the
+       budget.
+     - The modes deck runs one chip a run (160 to 240 s of CPU a corner),
+       and the two rings of each trim step run side by side.
+     - CPU times in the design notes
+
+Review of the kick path as built
+--------------------------------
+
+The kick path as built was read against the specification and run on the
+whole-chip rig at its found code over the locked corners and crossed corners
+of process, supply, temperature and passives, with fixed-seed mismatch
+samples at tt and ss_cold. The locked corners meet the Kick timing rows. The
+findings below are open unless the Fix column says otherwise, and each stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR29
+     - serious
+     - The window is fixed in time and the merge narrows pulses by about
+       10 ps at tt and 34 ps at ss_cold. ss with low passives at 1.62 V and
+       -40 C fired no kick; ss with typical passives at 1.62 V and 85 C gave
+       27 to 28% of t_d; fs gave 45 to 50% and ff with high passives at
+       1.62 V and -40 C 52 to 56%.
+     - Open. A window built from stages that track t_d and a merge with
+       equal rise and fall delays were proposed. A merge with equal rise and
+       fall was built and tried, but p_n pulses under 110 ps do not reach
+       ground at ss_cold, which left the gate at 47 to 53% there.
+     - crossed make target; a kick deck at the found code over the crossed
+       corners
+   * - DR30
+     - serious
+     - At code 15 ff with high passives gave one merged gate pulse, and ss at
+       1.62 V with low or typical passives gave no pulse at code 0 or 15.
+     - Open, as DR29.
+     - merge deck at the crossed corners
+   * - DR31
+     - moderate
+     - At ss_cold and code 15 the four p_k_n to gate delays spread 6.1 ps,
+       against 4 ps. About 1.3 ps of it is the bounce of vss_tx against
+       vss, and the rest kicks 3 and 4 arriving early.
+     - Open. A faster reset of the odd and even nodes and a predriver
+       return apart from the switch source were proposed.
+     - merge deck, row merge_skew
+   * - DR32
+     - serious
+     - In 13 of 16 fixed-seed mismatch samples at ss_cold the width spread
+       was over 10%. A window resistor 3% short took 9 ps off one kick, and
+       10 mV of offset at the close inverter 6 ps.
+     - The resistor became 0.69 um wide (four times the area) and the close
+       inverter 14/7 um. Still open: 16 samples of one N=4 burst then gave a
+       spread over 10% in 6 samples at ss_cold (code 7, worst 18.5%) and in
+       2 at tt (code 8, worst 12.9%).
+     - a scratch kick bench with 16 mismatch samples; a project deck is not
+       written
+   * - DR33
+     - moderate
+     - A rise of pw_ext while the line is still high after an N=2 burst
+       fires units 3 and 4 together, with no trigger edge (366 mVpp at tt).
+     - Open. pw_ext must be static while trig is high and for 3 ns after
+       it falls, which the README states; gating en34 with trig was
+       proposed.
+     - a modes deck case toggling pw_ext with trig high (not written)
+   * - DR34
+     - moderate
+     - Burst energy is 13.9 pJ at tt against about 5.5 pJ in the budget,
+       2.3 pJ more than the first cut, which leaves 67 uW under the 400 uW
+       power row.
+     - The budget is restated from the burst bench. Shrinking the pulse
+       gates is left for later.
+     - burst bench, energy_pj and power_uw
+   * - DR35
+     - moderate
+     - p_k_n enter the vdd_tx domain with no level shift. With vdd at
+       1.62 V and vdd_tx at 1.98 V the gate widths are 49 to 52% at tt, and
+       vdd_tx draws 181 uA at rest at ff, 85 C.
+     - vdd and vdd_tx must be the same supply within 50 mV, which the
+       README states.
+     - a burst with unequal supplies (not written)
+
+Review of the bias shares and the kick_en latch as built
+--------------------------------------------------------
+
+The bias shares and the kick_en latch as built were read against the
+specification and run with the project's benches and small decks of the
+built netlists. Each finding stands in ``signoff/pending`` unless the Fix
+column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR40
+     - serious
+     - With the rebuilt pulse gate the drift row misses at ff_hot: +5.3% at
+       1.98 V and -40 C and +4.4% at 1.98 V and 85 C. Both shares go as 1/R,
+       and one open-loop supply share could not hold ff_hot and ss_cold
+       together in a trial retune.
+     - The shares were retuned for the rebuilt delay unit (design notes,
+       Delay unit and bias).
+     - drift deck, row drift, at every locked corner
+   * - DR41
+     - serious
+     - The core supply bounces 87 mVpp at tt and 136 to 162 mVpp at ff,
+       1.98 V and -40 C during the edges that the drift deck times, against
+       a 20 mV budget, and the line follows its own supply. The crossed drift
+       at ff_high_cold read -6.75%.
+     - Open. A damped 50 pF decoupler on vdd (a second tx_decap) was tried:
+       it moved t_d at ff, 1.8 V and 27 C by 3.5%, so the shares must be
+       tuned together with it, which has not been done.
+     - a core-bounce figure in the burst bench; crossed drift at
+       ff_high_cold
+   * - DR42
+     - moderate
+     - The latch commits early in the slow rise of kick_en, so a trigger
+       just before kick_en crosses VDD/2 gets a burst up to 1.3 ns late at
+       ss_cold, and a bisection at tt held kick_en metastable for more than
+       1.9 ns, with one kick in a window about 3 fs wide. The modes deck's
+       58 ps steps miss both.
+     - kick_en now drives only an inverter pair in switch_driver. Arming the
+       latch on the falling edge of trig was proposed and is open. The
+       README states the late burst.
+     - modes deck with the trigger-to-first-kick latency (not written)
+   * - DR43
+     - moderate
+     - At code 15, 1.98 V and 85 C the bias draws 47.7 uA at ff and 50.3 uA
+       at ff with high passives, against a 50 uA budget. The vbn leg takes
+       23.4 uA.
+     - Open. Scaling down the vbn leg was proposed.
+     - a bias-current figure in the headroom deck (not written)

@@ -146,20 +146,20 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=l77 sel=true lab=open_late}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l78 sel=true lab=open_b}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l79 sel=true lab=vss}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l80 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 900 0 0 {name=R1 L=5.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 900 0 0 {name=R1 L=10 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 870 0 1 {name=l81 sel=true lab=window}
 C {devices/lab_pin.sym} 800 930 0 1 {name=l82 sel=true lab=open}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l83 sel=true lab=vss}
-T {5.9 um, about 6.4 kohm with the close inverter gate sets the kick width} 840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP11 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {sets the kick width with the close inverter gate, 0.69 um wide for matching} 840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP11 W=14 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l84 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l85 sel=true lab=window}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l86 sel=true lab=close_n}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l87 sel=true lab=vdd}
-T {its gate is the window capacitance} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MN11 W=5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {its gate is the window capacitance, wide for a small offset} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MN11 W=7 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 870 0 1 {name=l88 sel=true lab=close_n}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l89 sel=true lab=window}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l90 sel=true lab=vss}
