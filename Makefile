@@ -33,12 +33,12 @@ CROSSED_BENCHES := burst trim merge tank
 CROSSED_RUNS := $(foreach corner,$(CROSSED),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log))
 
 crossed: $(CROSSED_RUNS)
-	@grep -h "^[a-z]* [a-z_]*: " $(CROSSED_RUNS) > build/crossed/summary.txt || true
+	@grep -h "^[a-z]* [a-z_]*: \|ended with an error" $(CROSSED_RUNS) > build/crossed/summary.txt
 	@cat build/crossed/summary.txt
 
 build/crossed/%.log: | netlists
 	@mkdir -p $(@D)
-	signoff sim benches/crossed.toml $(notdir $*) --corner $(notdir $(@D)) --out $(basename $@) > $@ 2>&1 || { tail -5 $@; exit 1; }
+	signoff sim benches/crossed.toml $(notdir $*) --corner $(notdir $(@D)) --out $(basename $@) > $@ 2>&1 || echo "$* ended with an error; see $@" | tee -a $@
 
 clean:
 	rm -rf build spec

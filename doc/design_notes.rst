@@ -367,3 +367,87 @@ CPU time of the rebuilt benches
    ff_hot; the two ring runs of a trim step now run side by side. The
    burst bench's limit is 30 minutes. The modes deck takes 160 to 240 s of
    CPU a corner on one thread.
+
+Crossed corners
+---------------
+
+``make -j6 crossed`` ran the burst, trim, merge and tank benches at the eight
+crossed corners of benches/crossed.toml on the commit that carries these
+notes' kick path and bias (schematic). Figures of the burst bench are at the
+code that the trim procedure found at 1.8 V and 27 C of the corner's process
+and passives. A row marked missed is one the locked corners hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 10 10 16 14 24
+
+   * - Corner
+     - Code
+     - fc (GHz)
+     - Vpp (mV)
+     - Kick widths (% of t_d)
+     - Merge, codes 0 and 15
+     - Missed
+   * - sf, 1.8 V, 27 C
+     - 9
+     - 4.19
+     - 493
+     - 37.0 to 37.7
+     - 4 and 4, 2.4 ps
+     -
+   * - fs, 1.8 V, 27 C
+     - 7
+     - 4.23
+     - 508
+     - 42.7 to 44.8
+     - 4 and 4, 3.0 ps
+     -
+   * - ss, 1.98 V, -40 C
+     - 9
+     - 4.14
+     - 557
+     - 36.5 to 37.6
+     - 4 and 4, 3.1 ps
+     -
+   * - ss, 1.62 V, 85 C
+     - 9
+     - 4.12
+     - 214
+     - 28.3 to 29.8
+     - 0 and 4
+     - kick width under 30%; no kick at code 0; swing 214 mVpp, under the
+       240 mVpp aim
+   * - ff, 1.62 V, 85 C
+     - 6
+     - 4.31
+     - 416
+     - 41.1 to 43.0
+     - 4 and 4, 6.1 ps
+     - merge skew
+   * - ff, 1.98 V, -40 C
+     - 6
+     - 4.16
+     - 824
+     - 40.3 to 41.0
+     - 4 and 4, 1.6 ps
+     - power 494 uW (the row is held at typical only)
+   * - ss, 1.62 V, -40 C, low passives
+     - 12
+     - 16.6
+     - 40
+     - no kick
+     - 0 and 0
+     - no kick fires; t_d at code 8 is 300 ps
+   * - ff, 1.98 V, 85 C, high passives
+     - 4
+     - 3.88
+     - 616
+     - 45.6 to 46.5
+     - 4 and 1
+     - kick width over 45%; one merged pulse at code 15; power 550 uW
+
+The trim ranges held at every crossed corner (26.4 to 34.0% fast, 87.6 to
+130.1% slow), and the tank resonance followed the MIM corner only (4.17 to
+4.18 GHz with nominal passives, 4.48 GHz low, 3.91 GHz high). The failures
+are the fixed kick window of the design review's DR29 and DR30; they stand in
+``signoff/pending`` as kick.crossed.

@@ -186,8 +186,9 @@ schematic, trim at 1.8 V and 27 C of each process).
      - serious
      - At ff with 1.98 V and -40 C f_SW rose to 4.54 GHz and fc to 4.50 GHz.
        The code 8 delay was 272 ps at ff_hot against 222 ps at typical.
-     - Supply and temperature shares in starve_bias hold t_d at code 8
-       within +-4% over 1.62 to 1.98 V and -40 to 85 C.
+     - Supply and temperature shares in starve_bias, sized to hold t_d at
+       code 8 within +-4% over 1.62 to 1.98 V and -40 to 85 C. Met at tt and
+       ss_cold; missed at ff_hot after the pulse gate was rebuilt (DR40).
      - drift deck (row drift, every corner and every supply and temperature
        combination); crossed make target
    * - DR17
@@ -209,7 +210,7 @@ schematic, trim at 1.8 V and 27 C of each process).
        and 15, which code 15 can't give, and the Kick and Switch rows
        disagreed on the switch.
      - Codes 0 and 15 need four separate pulses only. The switch is 18 um,
-       which gives 335 mVpp at ss_cold with kicks of about 37% of t_d
+       which gives 341 mVpp at ss_cold with kicks of about 38% of t_d
        (burst bench, schematic).
      - merge deck; swing_n4
    * - DR20
@@ -228,7 +229,7 @@ schematic, trim at 1.8 V and 27 C of each process).
    * - DR22
      - serious
      - t_d rose about 0.12%/K on a flat reference (15% from -40 to 85 C).
-     - See DR16. A share proportional to absolute temperature alone left
+     - See DR16 and DR40. A share proportional to absolute temperature alone left
        +-7.9% over the five process corners in a fitted model, because the
        line's temperature slope grows with supply and the supply slope it
        needs depends on process. Two shares that follow threshold voltage
@@ -406,8 +407,9 @@ column says otherwise.
        1.98 V and -40 C and +4.4% at 1.98 V and 85 C. Both shares go as 1/R,
        and one open-loop supply share could not hold ff_hot and ss_cold
        together in a trial retune.
-     - The shares were retuned for the rebuilt delay unit (design notes,
-       Delay unit and bias).
+     - Open. The shares still carry the sizes found on the first-cut pulse
+       gate; the sign-off run gives +5.44% at 1.98 V and -40 C, -4.99% at
+       1.62 V and 85 C and +4.20% at 1.98 V and 85 C at ff_hot.
      - drift deck, row drift, at every locked corner
    * - DR41
      - serious

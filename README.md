@@ -19,7 +19,40 @@ pw_ext ┘  ▲  ▲  │ │  └──┬───┘   └──┬───�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/haitone.toml` on the committed circuits and benches: the burst, skew, trim, tank, merge, modes, drift and headroom benches at the three locked corners. The corners pair 1.62 V, -40 C and the high resistor and MIM corners with the ss process (ss_cold), and 1.98 V, 85 C and the low passive corners with ff (ff_hot). Trim is found at 1.8 V and 27 C of each process and held at the corner. Kick widths and gaps are shares of t_d at the found code, from the burst bench's own N=4 burst. The margin is the smallest distance to the limit over the corners, in the row's unit; a negative margin is a miss.
+
+| Row | Limit | tt | ss_cold | ff_hot | Margin |
+|---|---|---|---|---|---|
+| Burst centre frequency, N=4 (GHz) | 3.6 to 4.4 | 4.30 | 4.03 | 4.12 | 0.10 |
+| Swing into 50 ohm, N=4 (mVpp) | at least 200 | 510 | 341 | 500 | 141 |
+| -10 dB bandwidth, N=4 (GHz) | at least 1.2 | 1.45 | 1.36 | 1.42 | 0.16 |
+| -10 dB bandwidth, N=2 (GHz) | at least 2.0 | 2.53 | 2.36 | 2.57 | 0.36 |
+| Low-band rejection, N=4 (dB) | at least 12 | 16.5 | 17.0 | 15.9 | 3.9 |
+| Ring prediction error (%) | at most 3 | 0.60 | 1.43 | 1.52 | 1.48 |
+| Power at 20 MHz PRF, N=4 (uW) | at most 400 | 339 |  |  | 61 |
+| Trim range, code 8 to 15 (%) | at least 25 | 30.1 | 26.8 | 36.2 | 1.8 |
+| Trim range, code 8 to 0 (%) | at least 25 | 101.8 | 107.8 | 95.1 | 70.1 |
+| Stage mismatch, sigma of 30 samples (%) | at most 3 | 1.96 | | | 1.04 |
+| Drift of t_d at code 8 over supply and temperature (%) | -4 to 4 | -1.04 to -0.27 | -1.75 to 3.69 | -4.99 to 5.44 | -1.44 |
+| Tank resonance against the trim target (%) | -1 to 1 | -0.12 | | | 0.88 |
+| Narrowest kick, share of t_d (%) | at least 30 | 40.6 | 37.9 | 33.2 | 3.2 |
+| Widest kick, share of t_d (%) | at most 45 | 42.0 | 39.4 | 33.7 | 3.0 |
+| Shortest gap below 0.3 V, share of t_d (%) | at least 33.3 | 48.7 | 50.5 | 57.4 | 15.4 |
+| Spread of the four kick widths (%) | at most 10 | 3.5 | 3.9 | 1.7 | 6.1 |
+| Separate kicks at code 0 | exactly 4 | 4 | 4 | 4 | met |
+| Separate kicks at code 15 | exactly 4 | 4 | 4 | 4 | met |
+| Merge skew, codes 0 and 15 (ps) | at most 4 | 2.22 | 5.86 | 2.71 | -1.86 |
+| Kicks without a trigger, test toggles | at most 0 | 0 | 0 | 0 | 0 |
+| Partial bursts, trigger swept over kick_en | at most 0 | 0 | 0 | 0 | 0 |
+| Late triggers that fire nothing | at most 0 | 0 | 0 | 0 | 0 |
+| Triggers at the port limits without a burst | at most 0 | 0 | 0 | 0 | 0 |
+| kick_en after test falls (ns) | at least 3 | 6.79 | 9.06 | 5.87 | 2.87 |
+| Bias headroom, codes 0 and 15 (mV) | at least 50 | 195 | 230 | 174 | 124 |
+| Burst energy, N=4, bias excluded (pJ), stretch | at most 5 | 14.1 | 10.0 | 19.3 | -14.3 |
+| Figure of merit (%), stretch | at least 1 | 3.17 | 2.13 | 2.28 | 1.13 |
+| Trim code found | | 8 | 7 | 8 | |
+
+Two rows are missed and stand in `signoff/pending`: the drift of t_d at ff_hot, where the bias shares sized on the first-cut pulse gate no longer fit, and the merge skew at ss_cold. The real-number model, the test logic and its flow are not built yet, so their rows are open too, and `signoff run` ends SIGNOFF OPEN. The kick path misses its budget at several corners that cross the locked pairs (see the design notes), and no layout is drawn.
 
 ## Kick path
 
@@ -60,7 +93,7 @@ The project needs, on the PATH: ngspice 45, xschem, GNU make, Python 3 with nump
 | out | inout | Switch drain and tank node, off chip through the pad |
 | ring_div | output | in0 divided by 16 in test mode |
 
-After test falls, kicks stay blocked until kick_en rises, KICK_EN_TT ns later at typical and KICK_EN_SS ns later at ss_cold (modes deck, schematic). kick_en rises only while trig is low, so a trigger that is high when the hold-off ends is ignored whole. A trigger that rises while kick_en is rising can still fire a whole burst up to 1.3 ns late at ss_cold, and in a window of a few femtoseconds the latch can leave a single kick. To be sure of a burst on time, keep trig low for 11 ns after test falls.
+After test falls, kicks stay blocked until kick_en rises, 6.79 ns later at typical and 9.06 ns later at ss_cold (modes deck, schematic). kick_en rises only while trig is low, so a trigger that is high when the hold-off ends is ignored whole. A trigger that rises while kick_en is rising can still fire a whole burst up to 1.3 ns late at ss_cold, and in a window of a few femtoseconds the latch can leave a single kick. To be sure of a burst on time, keep trig low for 11 ns after test falls.
 
 ## Trim
 
