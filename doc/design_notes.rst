@@ -212,6 +212,19 @@ Headroom deck reported a diode
    leave saturation. The deck lists only devices whose drain is set
    elsewhere.
 
+Kinked ramps after the pulse gate rebuild
+   Since the pulse gate was rebuilt, the rising ramps of o1 and o3 flatten,
+   and briefly reverse, near mid-supply while the next unit's pulse gate
+   fires, so a single crossing at VDD/2 moves by up to 3% of t_d between
+   neighbouring operating points (tt, 1.95 against 1.98 V: 235.7 against
+   228.0 ps). Taken as the median interval over 20 to 80% of VDD, the code 8
+   drift varies smoothly, and the present bias reads 4.3% at worst (ff, 85 C,
+   1.62 V). The supply slope that holds t_d differs by about 10% between the
+   slow-NMOS corners (ss, fs) and the fast-NMOS ones (ff, sf), which shares
+   set by thresholds can't follow: four retunes of the two shares missed the
+   row by 0.2 to 2.1 points, and a model of a third share gave about 3.5%.
+   Neither the deck's measure nor the bias is changed yet.
+
 Unit 1 faster than the others
    In the rebuilt line unit 1 was 11 ps faster than units 2 to 4 at ss_cold
    (221.4 against 232 ps), which a second lead unit did not change. Its

@@ -409,7 +409,9 @@ column says otherwise.
        together in a trial retune.
      - Open. The shares still carry the sizes found on the first-cut pulse
        gate; the sign-off run gives +5.44% at 1.98 V and -40 C, -4.99% at
-       1.62 V and 85 C and +4.20% at 1.98 V and 85 C at ff_hot.
+       1.62 V and 85 C and +4.20% at 1.98 V and 85 C at ff_hot. Four
+       retunes of the two shares missed by 0.2 to 2.1 points, and the deck's
+       single VDD/2 crossing moves by up to 3% (design notes, Kinked ramps).
      - drift deck, row drift, at every locked corner
    * - DR41
      - serious
