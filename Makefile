@@ -5,9 +5,20 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists test signoff burst skew trim tank merge crossed clean
+.PHONY: all netlists layout test signoff burst skew trim tank merge crossed clean
 
-all: netlists
+all: netlists layout
+
+# drawn cells: each Magic Tcl script writes its cell and subcells as GDS into build/layout
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
 
 netlists: $(NETLISTS)
 
@@ -21,7 +32,7 @@ build/xschem/%.spice: xschem/%.sch
 test:
 	python3 -m pytest -q
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 burst skew trim tank merge: netlists

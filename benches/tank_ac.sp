@@ -3,9 +3,6 @@ Resonance of the tank with the bench load, switch off
 .include rig.spice
 .param vdd=1.8
 
-* trim target of the trim procedure, which this resonance must stay near
-.param target_ghz=4.18
-
 * output stage alone, kicks blocked
 vsuptx vdd_tx_pin 0 {vdd}
 rb_vddtx vdd_tx_pin vdd_tx_w 0.5
@@ -22,8 +19,14 @@ xload out vdd_tx output_load
 iprobe 0 out dc 0 ac 1
 
 .ac lin 4001 2g 6g
-.meas ac z_peak max v(out)
-.meas ac f_peak max_at v(out)
-.meas ac f_o_ghz param='f_peak / 1e9'
-.meas ac target_error_pct param='100 * (f_peak / 1e9 - target_ghz) / target_ghz'
+
+* the post step compares the peak with the trim procedure's own target
+.control
+run
+meas ac z_peak max v(out)
+meas ac f_peak max_at v(out)
+let f_o_ghz = f_peak / 1e9
+print f_o_ghz
+echo "$&f_peak" > tank_peak.txt
+.endc
 .end

@@ -225,6 +225,24 @@ Kinked ramps after the pulse gate rebuild
    row by 0.2 to 2.1 points, and a model of a third share gave about 3.5%.
    Neither the deck's measure nor the bias is changed yet.
 
+Drift timed on the kick spacing
+   The drift deck now takes t_d as a third of the interval from the fall of
+   p1_n to the fall of p4_n, which is the spacing that the merge passes to
+   the switch, so the kinked line ramps no longer move it. On the same bias
+   the worst point at ff_hot went from +5.44% (o1 to o3 at VDD/2) to -4.54%
+   at 85 C and 1.62 V (drift deck, schematic). The shares are set by poly
+   resistors, whose low corner at ff_hot makes both shares strong there,
+   while ss_cold with high resistors wants them stronger.
+
+Core supply bounce
+   The core supply bounced 87 mVpp at tt and up to 162 mVpp at ff, 1.98 V
+   and -40 C during a burst through its 1 nH bond wire, and the line follows
+   its own supply. A second tx_decap (about 50 pF, damped by its series
+   poly resistor) now decouples vdd to vss at the top level. With it the
+   code 8 drift lies within -0.60 to +0.33% at tt, -2.99 to +2.21% at
+   ss_cold and -3.32 to +3.10% at ff_hot (drift deck, schematic), with no
+   change to the shares.
+
 Unit 1 faster than the others
    In the rebuilt line unit 1 was 11 ps faster than units 2 to 4 at ss_cold
    (221.4 against 232 ps), which a second lead unit did not change. Its

@@ -15,6 +15,7 @@ xpre pre_in ring_div vdd vss prescaler
 * output stage on its own supply
 xdrv p1_n p2_n p3_n p4_n kick_en out vdd_tx vss_tx switch_driver
 xdecap vdd_tx vss_tx tx_decap
+xdecap_core vdd vss tx_decap
 xtank out vdd_tx tank_cap
 
 * estimated wire loads on block ports
