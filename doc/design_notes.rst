@@ -66,6 +66,21 @@ Window from a poly resistor
    0.35 um resistor of 5.9 um gave the same widths, and was widened for
    matching.
 
+Window against the drawn switch driver
+   The drawn switch driver eats 20 to 25 ps of a p_k_n pulse at tt and
+   about 60 ps at ss_cold, where pulses under about 130 ps come out as
+   runts. With the opening delayed by two inverters the static part of the
+   window was about minus one inverter delay, and the p_k_n width at
+   ss_cold was only 1.06 times that at tt. On the drawn line and driver a
+   resistor of 11 um gave 42 to 48% of t_d at tt (codes 8 and 10) and runts
+   at ss_cold, and 11.5 um gave 45 to 53% at tt and 34 to 44% at ss_cold,
+   so no length held tt and ss_cold together (scratch kick bench). The
+   two inverters were removed and the NAND now opens on open, so the static
+   part is the close inverter, which grows where gates are slow. With the
+   schematic line and the drawn driver a 5.5 um resistor gave 40.3 to
+   41.7% at tt, 37.9 to 40.2% at ss_cold and 32.2 to 32.6% at ff_hot (code
+   8, 7 and 8, scratch kick bench).
+
 Merge with equal rise and fall
    A merge sized by a search over the six stage widths changed the width of a
    100 ps input pulse by no more than 5 ps at tt, ss_cold, ff_hot, sf and fs
@@ -398,6 +413,46 @@ CPU time of the rebuilt benches
    ff_hot; the two ring runs of a trim step now run side by side. The
    burst bench's limit is 30 minutes. The modes deck takes 160 to 240 s of
    CPU a corner on one thread.
+
+Layout
+------
+
+Tank off its target after extraction
+   The drawn tank capacitor added 82 fF at out, 71 fF of it from the
+   generator cell, where Magic counts the metal4 top-plate strap over the
+   metal3 bottom plate. The tank bench's f_o fell from 4.175 to 4.063 GHz at
+   tt, 2.8% under the trim target. The four units went from 13.9 to
+   13.54 um, which gives 1.577 pF extracted at tt and f_o of 4.177 GHz.
+
+First delay line 55% slower than its schematic
+   The first drawn unit was 55.8 x 60.5 um, with a channel of 29 metal3
+   tracks and in and out running the whole width. mid carried about 28 fF
+   and each o_k about 35 fF of wire, as much as the gate load, and the
+   extracted stage delay at code 8 was about 365 ps at tt against 235 ps on
+   the schematic (line_step bench), beyond what the trim can recover. The
+   unit is being redrawn compactly.
+
+First switch driver lost the kick at ss_cold
+   With a guard ring round every device the first drawn switch driver put
+   about 13 fF of wire on each merge node (162 fF in all). The merge then
+   ate 27 ps of a p_k_n pulse at tt against 16.5 ps on the schematic, and at
+   ss_cold a 119 ps pulse came out as runts that peaked near 0.7 V
+   (gate_pulse bench); in the whole chip no kick fired at ss_cold, and the
+   window had to grow to about 140 ps of p_k_n there to give 36 to 38% of
+   t_d (scratch kick bench, extracted driver). The driver is being redrawn
+   without per-device rings.
+
+Drawing slips caught on the way
+   Six units placed at the origin and then moved left one unit in the GDS
+   (LVS saw 18 of 83 nfets), because Magic refuses to place a cell on an
+   exact copy of itself; each unit is now placed at its own origin. A rerun
+   that loaded the previous run's saved views kept old wiring and shorted
+   vdd to vss; the script now deletes its views first. Magic reuses its
+   generated device cell names from run to run, so two drawn cells gave one
+   name to different devices; each cell's devices now carry its own prefix.
+   A Magic ``gds write`` to a path it can't write, or a ``paint`` of an
+   unknown layer, raises no Tcl error, so each script checks that its GDS
+   exists.
 
 Crossed corners
 ---------------

@@ -442,3 +442,62 @@ column says otherwise.
        23.4 uA.
      - Open. Scaling down the vbn leg was proposed.
      - a bias-current figure in the headroom deck (not written)
+
+Review of the core decoupler, the drift measure and the trim row
+----------------------------------------------------------------
+
+The damped decoupler on vdd, the drift deck timed on the spacing of p1_n to
+p4_n and the row on the trim's carry steps were read against the
+specification and run on the schematic core with the drawn tank (signoff sim
+and hand decks built from its netlists). Gate leakage of the decoupler could
+not be judged, because the kit's models leave the gate current off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 42 24 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR44
+     - serious
+     - At ss_cold a trigger whose rising edge comes 214 to 230 ps before
+       kick_en crosses VDD/2 gives two or three kicks, in a window about
+       16 ps wide (176 to 190 ps without the decoupler). The decoupler moves
+       the window onto the modes deck's 58 ps grid, which now reads one
+       partial burst at ss_cold.
+     - Open, with the late burst of DR42. Capturing kick_en on the rising
+       edge of trig, so that a late decision gives a late whole burst, was
+       proposed.
+     - modes deck, row modes_partial_bursts
+   * - DR45
+     - moderate
+     - Codes 0, 7, 8 and 15 leave bits 0 to 2 equal, so the trim rows could
+       not tell trim1 from trim2: with the two swapped every trim figure was
+       unchanged while t_d rose 31% from code 3 to code 4.
+     - The trim deck also times codes 1 to 4 and holds the least fall of
+       t_d where a bit takes over from the bits below it (0 to 1, 1 to 2,
+       3 to 4 and 7 to 8).
+     - trim deck, row trim_carry_step
+   * - DR46
+     - minor
+     - The trim deck still timed o1 to o3 at VDD/2 on the kinked ramps, which
+       read a step of 2.3% where the kick spacing gives 6.2% (ff_hot, codes 9
+       to 10).
+     - The trim deck times the falls of p1_n and p4_n, as the drift deck
+       does.
+     - trim deck
+   * - DR47
+     - minor
+     - The drift peaks between the sampled temperatures: +3.77% at ff, 1.98 V
+       and 35 C, and +3.55% at ss, 1.62 V and 35 C, where the row saw +3.14%
+       and +2.22% at the same supplies.
+     - The drift row also samples 27 C.
+     - drift deck, row drift
+   * - DR48
+     - minor
+     - The decoupler raised the merge skew at ss_cold from 5.78 to 6.19 ps.
+     - Open with the merge skew row.
+     - merge deck, row merge_skew

@@ -1,6 +1,5 @@
 * haitone pulse generator, top level
 
-.include delay_line.spice
 .include prescaler.spice
 
 .subckt haitone vdd vss vdd_tx vss_tx trig pw_ext test trim3 trim2 trim1 trim0 iref out ring_div

@@ -121,32 +121,7 @@ C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 sel=true lab=open}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 sel=true lab=in_n}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 sel=true lab=vss}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 sel=true lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MP9 W=3 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 570 0 1 {name=l65 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 sel=true lab=open}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=l67 sel=true lab=open_b}
-C {devices/lab_pin.sym} 1620 600 0 1 {name=l68 sel=true lab=vdd}
-T {two stages, balance the close inverter} 1640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MN9 W=1.5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.2175 as=0.435 pd=2.08 ps=4.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 570 0 1 {name=l69 sel=true lab=open_b}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 sel=true lab=open}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 sel=true lab=vss}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 sel=true lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MP10 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l73 sel=true lab=vdd}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l74 sel=true lab=open_b}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l75 sel=true lab=open_late}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l76 sel=true lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN10 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 870 0 1 {name=l77 sel=true lab=open_late}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l78 sel=true lab=open_b}
-C {devices/lab_pin.sym} 420 930 0 1 {name=l79 sel=true lab=vss}
-C {devices/lab_pin.sym} 420 900 0 1 {name=l80 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 900 0 0 {name=R1 L=10 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 900 0 0 {name=R1 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 870 0 1 {name=l81 sel=true lab=window}
 C {devices/lab_pin.sym} 800 930 0 1 {name=l82 sel=true lab=open}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l83 sel=true lab=vss}
@@ -167,7 +142,7 @@ C {devices/lab_pin.sym} 1620 900 0 1 {name=l91 sel=true lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MP12 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 870 0 1 {name=l92 sel=true lab=vdd}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l93 sel=true lab=open_late}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l93 sel=true lab=open}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l94 sel=true lab=p_n}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l95 sel=true lab=vdd}
 T {holds p_n between bursts} 2040 840 0 0 0.2 0.2 {}
@@ -181,7 +156,7 @@ T {ends the pulse as fast as it starts} 40 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MN12 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l100 sel=true lab=p_n}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l101 sel=true lab=open_late}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l101 sel=true lab=open}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l102 sel=true lab=stack}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l103 sel=true lab=vss}
 T {pulls p_n through the merge input} 440 1140 0 0 0.2 0.2 {}

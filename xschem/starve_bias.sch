@@ -81,22 +81,22 @@ C {devices/lab_pin.sym} -300 -30 0 1 {name=l12 sel=true lab=iref}
 C {devices/lab_pin.sym} -300 30 0 1 {name=l13 sel=true lab=mirror_gate}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l14 sel=true lab=vss}
 T {drop sets the cascode bias} -270 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MN3 W=27.93 L=0.5 nf=19 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.263 as=4.263 pd=35.2 ps=35.2 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MN3 W=30.87 L=0.5 nf=21 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.712 as=4.712 pd=38.9 ps=38.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -280 120 0 1 {name=l15 sel=true lab=mirror_gate}
 C {devices/lab_pin.sym} -320 150 0 0 {name=l16 sel=true lab=iref}
 C {devices/lab_pin.sym} -280 180 0 1 {name=l17 sel=true lab=reference_tail}
 C {devices/lab_pin.sym} -280 150 0 1 {name=l18 sel=true lab=vss}
 T {low-voltage cascode} -240 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 250 0 0 {name=MN4 W=27.93 L=2 nf=19 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.263 as=4.263 pd=35.2 ps=35.2 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -300 250 0 0 {name=MN4 W=30.87 L=2 nf=21 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.712 as=4.712 pd=38.9 ps=38.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -280 220 0 1 {name=l19 sel=true lab=reference_tail}
 C {devices/lab_pin.sym} -320 250 0 0 {name=l20 sel=true lab=mirror_gate}
 C {devices/lab_pin.sym} -280 280 0 1 {name=l21 sel=true lab=vss}
 C {devices/lab_pin.sym} -280 250 0 1 {name=l22 sel=true lab=vss}
 T {reference, long for matching} -240 200 0 0 0.2 0.2 {}
-T {19 fingers against 18 at code 8, so} -240 215 0 0 0.2 0.2 {}
-T {the shares leave t_d near 1/f_o at code 8} -240 230 0 0 0.2 0.2 {}
+T {21 fingers against 18 at code 8 hold the fast trim} -240 215 0 0 0.2 0.2 {}
+T {range at ss_cold on the drawn line} -240 230 0 0 0.2 0.2 {}
 T {trim dac} 0 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MN5 W=14.7 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad=2.1315 as=2.5578 pd=17.6 ps=21.12 nrd=0 nrs=0 sa=0 sb=0 sd=0}
