@@ -20,7 +20,7 @@ PERIOD = 50e-9
 
 def nominal_period(code, ring):
     """A first guess of the ring period, for the length of its run."""
-    unit = 235e-12 * (10 / (2 + code)) ** 0.6
+    unit = 300e-12 * (10 / (2 + code)) ** 0.6
     return 2 * ((5 if ring == 4 else 3) * unit + 200e-12)
 
 
@@ -31,9 +31,9 @@ class Rings:
     after the last, so 48 periods and the ring's start are enough.
     """
 
-    def __init__(self, rig):
+    def __init__(self, rig, scale=1.1):
         self.rig = rig
-        self.scale = 1.0
+        self.scale = scale
 
     def period(self, code, ring):
         guess = self.scale * nominal_period(code, ring)
@@ -46,7 +46,7 @@ class Rings:
             except measure.MeasureError as error:
                 failure = error
                 continue
-            self.scale = 1.02 * found / nominal_period(code, ring)
+            self.scale = 1.06 * found / nominal_period(code, ring)
             return found
         raise SimulationError(f"ring of {ring} at code {code}: {failure}")
 
@@ -96,7 +96,22 @@ def main():
         except measure.MeasureError as error:
             print(f"burst: {name} not measured: {error}")
 
-    wave4, frequency, power4 = burst(rig, code, 4)
+    # a run too short for six edges is repeated at the longest length, so the corner's rings
+    # start from the trim's measured scale with room for the corner's supply and temperature
+    corner_rings = Rings(rig, scale=1.15 * trim_rings.scale)
+
+    # the five corner runs share two ngspice threads, the longest ones first
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        prf_job = pool.submit(rig.run, "prf", f"{TRIGGER + 3 * PERIOD:.4g}", ["i(vsup)", "i(vsuptx)"],
+                              code=code, pwext=1, ttrig=TRIGGER + PERIOD, trigperiod=PERIOD)
+        if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
+            ring_jobs = None
+        else:
+            ring_jobs = [pool.submit(corner_rings.period, code, ring) for ring in (4, 2)]
+        burst4_job = pool.submit(burst, rig, code, 4)
+        burst2_job = pool.submit(burst, rig, code, 2)
+
+    wave4, frequency, power4 = burst4_job.result()
     time4, antenna4, gate4 = wave4["time"], wave4["v(xrig.xload.ant)"], wave4["v(xrig.xdut.xdrv.gate)"]
     figure("fc_n4_ghz", "{:.4f}", lambda: measure.center_frequency(frequency, power4) / 1e9)
     figure("vpp_n4_mv", "{:.2f}", lambda: measure.peak_to_peak(time4, antenna4) * 1e3)
@@ -108,14 +123,14 @@ def main():
             figures[name] = (value, "{:.2f}")
     except measure.MeasureError as error:
         print(f"burst: kick timing not measured: {error}")
-    _, frequency2, power2 = burst(rig, code, 2)
+    _, frequency2, power2 = burst2_job.result()
     figure("bw10_n2_ghz", "{:.4f}", lambda: measure.bandwidth_10db(frequency2, power2) / 1e9)
 
     # rings at the corner, read as a tester would
-    if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
+    if ring_jobs is None:
         period4, period2 = search.periods[code]
     else:
-        period4, period2 = Rings(rig).both(code)
+        period4, period2 = (job.result() for job in ring_jobs)
     counted = [measure.counted_period(measure.tester_count(period)) for period in (period4, period2)]
     fsw_ring = measure.predicted_fsw(*counted)
     figures["fsw_ring_ghz"] = (fsw_ring / 1e9, "{:.4f}")
@@ -125,8 +140,7 @@ def main():
         figures["fsw_error_pct"] = (100 * abs(fsw_ring / 1e9 - fsw_pulse) / fsw_pulse, "{:.3f}")
 
     # one idle period, then two 20 MHz periods with N=4
-    supplies = rig.run("prf", f"{TRIGGER + 3 * PERIOD:.4g}", ["i(vsup)", "i(vsuptx)"],
-                       code=code, pwext=1, ttrig=TRIGGER + PERIOD, trigperiod=PERIOD)
+    supplies = prf_job.result()
     time = supplies["time"]
 
     def drawn(start, stop):

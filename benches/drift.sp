@@ -1,4 +1,4 @@
-Drift of the code 8 stage delay from its value at 1.8 V and 27 C
+Drift of the code 11 stage delay from its value at 1.8 V and 27 C
 
 .include ../netlist/haitone.spice
 .include rig.spice
@@ -7,7 +7,7 @@ Drift of the code 8 stage delay from its value at 1.8 V and 27 C
 vsup vdd_pin 0 {vdd}
 vsuptx vdd_tx_pin 0 {vdd}
 vdrv vdrv 0 {vdd}
-xrig vdd_pin vdd_tx_pin vdrv rig vsup={vdd} code=8 pwext=1 ttrig=2n
+xrig vdd_pin vdd_tx_pin vdrv rig vsup={vdd} code=11 pwext=1 ttrig=2n
 
 * the corner first, then the same process at 1.8 V and 27 C
 .control

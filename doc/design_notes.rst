@@ -81,6 +81,15 @@ Window against the drawn switch driver
    41.7% at tt, 37.9 to 40.2% at ss_cold and 32.2 to 32.6% at ff_hot (code
    8, 7 and 8, scratch kick bench).
 
+Merge skew at code 15 on the drawn core
+   With the drawn line and driver the p_k_n pulses at ss_cold are about
+   153 ps wide at every code, 80% of the 190 ps t_d at code 15. The merge
+   then has not recovered when the next kick arrives, so kicks 2 to 4 reach
+   the gate 9 to 21 ps early and widen from 102 to 126 ps, and merge_skew
+   reads 20.6 ps (merge deck, drawn core). At tt it reads 5.7 ps. The
+   window does not shrink with t_d, which is the open fault of the fixed
+   window.
+
 Merge with equal rise and fall
    A merge sized by a search over the six stage widths changed the width of a
    100 ps input pulse by no more than 5 ps at tt, ss_cold, ff_hot, sf and fs
@@ -258,6 +267,22 @@ Core supply bounce
    ss_cold and -3.32 to +3.10% at ff_hot (drift deck, schematic), with no
    change to the shares.
 
+Fast trim range on the drawn line
+   On the drawn core the fast trim range at ss_cold fell to 24.83% (full
+   sign-off run on the drawn core). The reference leg went from 19 to 21
+   fingers, which lowers every leg's current by about 10% and gives 26.75%
+   at ss_cold and 29.60% at tt (trim deck, drawn core); t_d at code 8 rose
+   about 12%, so the trim settles about two codes higher.
+
+Drift at 27 C
+   Sampled at 27 C as well, the drift at ss_cold and 1.62 V reads 4.80% at
+   code 8 (19-finger reference, drawn core), against 1.78% at -40 C and
+   3.25% at 85 C. With the 21-finger reference it reads 5.23% at code 11,
+   near the code the trim settles on, while the worst point at ff_hot is
+   2.83%. The supply slope of t_d differs with the process (7.4% from 1.62
+   to 1.98 V at ss, -2.0% at ff, 4.2% at tt, all at 27 C) and peaks near
+   27 C, which one supply share set by a poly resistor can't follow.
+
 Unit 1 faster than the others
    In the rebuilt line unit 1 was 11 ps faster than units 2 to 4 at ss_cold
    (221.4 against 232 ps), which a second lead unit did not change. Its
@@ -413,6 +438,18 @@ CPU time of the rebuilt benches
    ff_hot; the two ring runs of a trim step now run side by side. The
    burst bench's limit is 30 minutes. The modes deck takes 160 to 240 s of
    CPU a corner on one thread.
+
+Ring runs repeated at the longest length
+   On the drawn core with the 21-finger reference the first ring run of the
+   trim and the corner's rings were too short for six ring_div edges, so
+   each was run again at 250 ns, and the burst bench at ss_cold did not
+   finish in 30 minutes (2768 s of CPU time by then). The nominal ring
+   period now follows the drawn core, the first run and the corner's rings
+   start with 10 to 15% of margin, the trim's line runs through codes 11
+   and 15, where the trim now settles, and the five corner runs share two
+   threads. The bench then took 1388 s of CPU time and 15.6 minutes at tt,
+   and 2073 s and 20.8 minutes at ss_cold, with the same figures as before
+   (burst bench, drawn core). Its limit is 70 minutes.
 
 Layout
 ------

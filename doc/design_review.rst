@@ -501,3 +501,63 @@ not be judged, because the kit's models leave the gate current off.
      - The decoupler raised the merge skew at ss_cold from 5.78 to 6.19 ps.
      - Open with the merge skew row.
      - merge deck, row merge_skew
+
+Review of the pulse gate that opens on open
+-------------------------------------------
+
+The pulse gate that opens on open, with a 5.4 um window resistor, was read
+against the specification and run with the schematic line and both the
+schematic and the drawn switch driver. The drawn delay line was still being
+redrawn, so no finding below comes from it, and the resistor went to 4 um
+while the reading ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 42 24 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR49
+     - serious
+     - At ss_cold and code 15 the 5.4 um window gave p_n pulses of 144 to
+       146 ps against a t_d of 170 ps, the gate stayed at 0.60 to 0.75 V
+       between kicks, and merge_code15 read 3 pulses with the schematic
+       driver and 2 with the drawn one.
+     - The resistor went to 4 um. On the drawn core merge_code15 reads 4 at
+       every locked corner, but the window still does not shrink with t_d,
+       and at code 15 and ss_cold the gate is high for 53 to 66% of t_d.
+     - merge deck, rows merge_code15 and merge_skew
+   * - DR50
+     - serious
+     - With 4 um, the schematic line and the drawn driver gave runts at
+       ss_cold (gate peak 1.07 V, 19 to 22% of t_d at code 7).
+     - The drawn line's pulse gate carries 5 to 11 fF more on open, window
+       and p_n than its schematic, and on the drawn core 4 um gives 40.2 to
+       42.6% at ss_cold at the found code.
+     - burst bench, Kick timing rows
+   * - DR51
+     - moderate
+     - The schematic switch driver loses 25 to 35 ps less of each pulse than
+       the drawn one, so schematic runs no longer predict the kick: with the
+       schematic driver the burst read 45.2% at tt and 46.5% at ss_cold.
+     - Open. Estimated wire loads in the switch driver's schematic were
+       proposed. The sign-off simulates the drawn cell.
+     - switch_driver configuration, row gate_width
+   * - DR52
+     - moderate
+     - Merge skew rose at tt from 2.77 to 4.07 ps with the schematic driver
+       and from 5.61 to 7.53 ps with the drawn one, because the wider p_n
+       pulses leave the merge less time to recover at code 15. At ff, 1.62 V
+       and 85 C it read 16.2 ps.
+     - Open with the merge skew row.
+     - merge deck, row merge_skew
+   * - DR53
+     - moderate
+     - Over 16 fixed-seed mismatch samples on the drawn driver at ss_cold, 5
+       spread more than 10% in gate width (worst 12.7%). The windows vary by
+       0.9% sigma; the drawn merge multiplies the spread about threefold.
+     - Open in kick.mismatch.
+     - scratch kick bench with samples

@@ -5,7 +5,7 @@ import math
 from . import measure
 
 CODES = range(16)
-MIDDLE = 8
+MIDDLE = 11
 SPAN = 4
 
 # Tank resonance with the bench load at typical: pad, coil, package wire, DC block and antenna,
@@ -43,9 +43,10 @@ class Search:
         return measure.predicted_fsw(self.counted(period4), self.counted(period2))
 
     def estimate(self):
-        """A straight line of f_SW against code, through code 8 (both rings) and code 12 (ring of 4).
+        """A straight line of f_SW against code, through the middle code (both rings) and the
+        code SPAN above it (ring of 4).
 
-        Code 12 rather than code 4, since the faster ring needs a shorter run.
+        The code above rather than below, since the faster ring needs a shorter run.
         """
         middle = self.fsw(MIDDLE)
         period4, period2 = (self.counted(period) for period in self.periods[MIDDLE])
@@ -61,7 +62,7 @@ class Search:
         if slope <= 0:
             raise TrimError("f_SW does not rise with code")
         code = math.ceil(MIDDLE + (self.target - middle) / slope - 1e-9)
-        self.log.append(f"line: f_SW {middle / 1e9:.4f} GHz at code 8, slope {slope / 1e6:.1f} MHz a code, first guess {code}")
+        self.log.append(f"line: f_SW {middle / 1e9:.4f} GHz at code {MIDDLE}, slope {slope / 1e6:.1f} MHz a code, first guess {code}")
         return min(max(code, CODES[0]), CODES[-1])
 
     def run(self):
