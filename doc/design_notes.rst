@@ -86,9 +86,10 @@ Merge skew at code 15 on the drawn core
    153 ps wide at every code, 80% of the 190 ps t_d at code 15. The merge
    then has not recovered when the next kick arrives, so kicks 2 to 4 reach
    the gate 9 to 21 ps early and widen from 102 to 126 ps, and merge_skew
-   reads 20.6 ps (merge deck, drawn core). At tt it reads 5.7 ps. The
-   window does not shrink with t_d, which is the open fault of the fixed
-   window.
+   read 20.6 ps with the 19-finger reference (merge deck, drawn core). With
+   21 fingers it reads 9.06 ps at ss_cold, 3.68 ps at tt and 2.41 ps at
+   ff_hot (clean-clone sign-off run). The window does not shrink with t_d,
+   which is the open fault of the fixed window.
 
 Merge with equal rise and fall
    A merge sized by a search over the six stage widths changed the width of a
@@ -450,6 +451,55 @@ Ring runs repeated at the longest length
    threads. The bench then took 1388 s of CPU time and 15.6 minutes at tt,
    and 2073 s and 20.8 minutes at ss_cold, with the same figures as before
    (burst bench, drawn core). Its limit is 70 minutes.
+
+CPU time on the drawn core
+   Measured with ``/usr/bin/time`` around ``signoff sim``, one ngspice
+   thread a run, while at most two other benches shared the machine. The
+   skew, drift, headroom and tank benches take under two minutes a corner
+   and were not timed one by one; ff_hot was not timed apart from the
+   sign-off run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - CPU (s)
+        - Wall (min)
+        - Limit (min)
+      * - burst
+        - tt
+        - 1388
+        - 15.6
+        - 70
+      * - burst
+        - ss_cold
+        - 2073
+        - 20.8
+        - 70
+      * - trim
+        - tt
+        - 238
+        - 4.1
+        - 15
+      * - trim
+        - ss_cold
+        - 302
+        - 5.1
+        - 15
+      * - modes
+        - ss_cold
+        - 387
+        - 6.5
+        - 25
+      * - merge
+        - ss_cold
+        - 95
+        - 1.6
+        - 4
+
+   The whole ``.ci/run`` took 32.8 minutes of wall time on 8 cores in a
+   fresh clone.
 
 Layout
 ------
