@@ -544,9 +544,9 @@ Drawing slips caught on the way
 Crossed corners
 ---------------
 
-``make -j6 crossed`` ran the burst, trim, merge and tank benches at the eight
-crossed corners of benches/crossed.toml on the commit that carries these
-notes' kick path and bias (schematic). Figures of the burst bench are at the
+The first ``make -j6 crossed`` ran the burst, trim, merge and tank benches
+at the eight crossed corners of benches/crossed.toml on the schematic core
+with the pulse gate that opened on open_late and a 10 um window resistor. Figures of the burst bench are at the
 code that the trim procedure found at 1.8 V and 27 C of the corner's process
 and passives. A row marked missed is one the locked corners hold.
 
@@ -624,3 +624,88 @@ The trim ranges held at every crossed corner (26.4 to 34.0% fast, 87.6 to
 4.18 GHz with nominal passives, 4.48 GHz low, 3.91 GHz high). The failures
 are the fixed kick window of the design review's DR29 and DR30; they stand in
 ``signoff/pending`` as kick.crossed.
+
+``make crossed`` then ran the same benches on the drawn core, with the
+delay line, switch driver and tank capacitor extracted, at the commit whose
+clean-clone sign-off the README records. The burst benches of sf and fs at
+1.8 V and 27 C first ran at low priority and passed their 70-minute limit
+after the trim; they were started again on their own, and their figures at
+the corner are not recorded here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 10 10 16 14 24
+
+   * - Corner
+     - Code
+     - fc (GHz)
+     - Vpp (mV)
+     - Kick widths (% of t_d)
+     - Merge, codes 0 and 15
+     - Missed
+   * - sf, 1.8 V, 27 C
+     - 13
+     -
+     -
+     -
+     - 4 and 4, 2.3 ps
+     - burst not finished in the second run; trim found code 13 in the first
+   * - fs, 1.8 V, 27 C
+     - 9
+     -
+     -
+     -
+     - 4 and 4, 4.0 ps
+     - burst not finished in the second run; trim found code 9 in the first
+   * - ss, 1.98 V, -40 C
+     - 13
+     - 4.26
+     - 505
+     - 38.1 to 39.5
+     - 4 and 4, 3.8 ps
+     - power 408 uW (the row is held at typical only)
+   * - ss, 1.62 V, 85 C
+     - 13
+     - 4.10
+     - 207
+     - 32.6 to 35.1
+     - 4 and 4, 2.1 ps
+     - swing 207 mVpp, under the 240 mVpp aim
+   * - ff, 1.62 V, 85 C
+     - 9
+     - 4.33
+     - 380
+     - 41.9 to 43.1
+     - 4 and 4, 8.1 ps
+     - merge skew
+   * - ff, 1.98 V, -40 C
+     - 9
+     - 4.33
+     - 789
+     - 42.1 to 42.8
+     - 4 and 4, 3.0 ps
+     - power 490 uW (the row is held at typical only)
+   * - ss, 1.62 V, -40 C, low passives
+     - none
+     -
+     -
+     - no kick
+     - 0 and 0
+     - code 15 gives f_SW 3.92 GHz at 1.8 V and 27 C, under the 4.18 GHz target, so the trim stops; no kick fires at codes 0 and 15
+   * - ff, 1.98 V, 85 C, high passives
+     - 7
+     - 4.13
+     - 576
+     - 45.0 to 45.9
+     - 4 and 4, 15.6 ps
+     - kick width over 45%; merge skew; power 521 uW
+
+The trim ranges held at every crossed corner (25.9 to 33.3% fast), and the
+tank resonance followed the MIM corner only (4.17 GHz with nominal
+passives, 6.5% above the target with low passives, 6.3% below with high).
+The window that opens on open brought ss at 1.62 V and 85 C inside the Kick
+timing budget with four kicks at codes 0 and 15, and ff with high passives
+no longer merges at code 15. The 21-finger reference leg, which holds the
+fast trim range at ss_cold, leaves ss with low passives short of the target
+at code 15 (3.92 GHz), and there the p_k_n pulses still fire no kick. These
+stand in ``signoff/pending`` as kick.crossed and trim.crossed.
