@@ -629,8 +629,7 @@ are the fixed kick window of the design review's DR29 and DR30; they stand in
 delay line, switch driver and tank capacitor extracted, at the commit whose
 clean-clone sign-off the README records. The burst benches of sf and fs at
 1.8 V and 27 C first ran at low priority and passed their 70-minute limit
-after the trim; they were started again on their own, and their figures at
-the corner are not recorded here.
+after the trim, so they were run again on their own at normal priority.
 
 .. list-table::
    :header-rows: 1
@@ -645,18 +644,18 @@ the corner are not recorded here.
      - Missed
    * - sf, 1.8 V, 27 C
      - 13
-     -
-     -
-     -
+     - 4.31
+     - 450
+     - 38.8 to 40.6
      - 4 and 4, 2.3 ps
-     - burst not finished in the second run; trim found code 13 in the first
+     -
    * - fs, 1.8 V, 27 C
      - 9
-     -
-     -
-     -
+     - 4.11
+     - 404
+     - 40.6 to 41.6
      - 4 and 4, 4.0 ps
-     - burst not finished in the second run; trim found code 9 in the first
+     -
    * - ss, 1.98 V, -40 C
      - 13
      - 4.26
