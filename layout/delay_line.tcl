@@ -243,6 +243,17 @@ proc gate {name side {tie strap}} {
 }
 
 # metal2 levels over the strips, counted from the channel side of a row
+# a p and n pair whose gates share one strap column, joined by a riser
+proc gate_pair {p n} {
+    set x [strap_x $p]
+    set top [gate $p top poly]
+    set bottom [gate $n bottom poly]
+    via1h $x $top
+    via1h $x $bottom
+    riser $x $top $bottom
+    return $x
+}
+
 proc level_y {name end {level 0}} {
     lassign [strip $name 0] x y1 y2
     set inset [expr {32 + $level * 92}]
@@ -487,13 +498,7 @@ join_strips [level_y XMN6 bottom 1] {XMN7 1 XMN6 0}
 
 # in to the nand and the first switch pair
 foreach {p n} {XMP6 XMN6 XMP2 XMN1} {
-    set x [strap_x $p]
-    set top [gate $p top poly]
-    set bottom [gate $n bottom poly]
-    via1h $x $top
-    via1h $x $bottom
-    riser $x $top $bottom
-    via2 $x $io_y
+    via2 [gate_pair $p $n] $io_y
 }
 set in_x [strap_x XMP2]
 track $io_y 0 [expr {$in_x + 40}]
@@ -513,13 +518,7 @@ riser $mid_x [level_y XMP2 top] $y_n
 set mid_y $io_y
 set xs [list $mid_x]
 foreach {p n} {XMP5 XMN5 XMP4 XMN3} {
-    set x [strap_x $p]
-    set top [gate $p top poly]
-    set bottom [gate $n bottom poly]
-    via1h $x $top
-    via1h $x $bottom
-    riser $x $top $bottom
-    lappend xs $x
+    lappend xs [gate_pair $p $n]
 }
 bar $mid_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 
