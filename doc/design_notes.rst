@@ -284,6 +284,24 @@ Drift at 27 C
    to 1.98 V at ss, -2.0% at ff, 4.2% at tt, all at 27 C) and peaks near
    27 C, which one supply share set by a poly resistor can't follow.
 
+   Both shares were first made stronger (MN2 21 um, MP5 15 um), so that
+   the lvt share, which is still off at 1.62 V at ss, would carry the
+   difference between the processes. It overcorrected the temperature
+   slope (-6.16 to 3.87% at ss_cold, -4.62 to 6.51% at ff_hot). Single
+   changes of about 8% to MN2, MP5, R4, R3 and R2 were then run at the
+   three corners, and a linear fit of the eighteen drift points picked
+   MN2 of 17.92 um, R4 of 352 um and R2 of 43.5 um. That bias gives -1.30
+   to 2.58% at tt, -2.79 to 3.98% at ss_cold and -3.45 to 3.75% at ff_hot
+   (drift deck at code 11, drawn core). Two further fitted candidates that
+   also moved R1, MP4 and the subtracting diodes went over at ff_hot (5.05
+   and 4.36%), and the fit puts the floor of these two shares near 3.7%,
+   so the row holds with little margin. t_d at code 11 rose about 4%, the
+   fast trim range at ss_cold went from 26.75 to 27.11% (trim deck), and the
+   bias now draws 45.6 uA from vdd with the reference at ff with high
+   passives, code 15, 1.98 V and 85 C (41.6 uA at ff_hot), where it drew
+   50.3 uA before the reference leg went to 21 fingers (operating point of
+   starve_bias alone).
+
 Unit 1 faster than the others
    In the rebuilt line unit 1 was 11 ps faster than units 2 to 4 at ss_cold
    (221.4 against 232 ps), which a second lead unit did not change. Its
@@ -708,3 +726,28 @@ no longer merges at code 15. The 21-finger reference leg, which holds the
 fast trim range at ss_cold, leaves ss with low passives short of the target
 at code 15 (3.92 GHz), and there the p_k_n pulses still fire no kick. These
 stand in ``signoff/pending`` as kick.crossed and trim.crossed.
+
+After the shares were retuned (see Drift at 27 C), the drift deck alone was
+run at the crossed processes and passives with ``signoff sim
+benches/crossed.toml drift``, each over its own grid of 1.62 and 1.98 V and
+-40, 27 and 85 C at code 11 on the drawn core. The other crossed benches
+were not run again on that bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and passives
+     - Drift of t_d (%)
+     - Worst point
+   * - sf, nominal passives
+     - -2.67 to 3.58
+     - 1.98 V, -40 C
+   * - fs, nominal passives
+     - -2.72 to 3.66
+     - 1.62 V, 27 C
+   * - ss, low passives
+     - -3.24 to 4.99 (missed)
+     - 1.98 V, -40 C
+   * - ff, high passives
+     - -2.64 to 3.20
+     - 1.62 V, 27 C

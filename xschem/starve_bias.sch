@@ -34,13 +34,13 @@ C {devices/lab_pin.sym} -720 100 0 0 {name=l103 sel=true lab=supply_sense}
 C {devices/lab_pin.sym} -680 130 0 1 {name=l104 sel=true lab=vss}
 C {devices/lab_pin.sym} -680 100 0 1 {name=l105 sel=true lab=vss}
 T {wide and long, weak inversion} -640 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MN2 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MN2 W=17.92 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=5.197 as=5.197 pd=36.42 ps=36.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -480 -30 0 1 {name=l8 sel=true lab=iref}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l9 sel=true lab=supply_sense}
 C {devices/lab_pin.sym} -480 30 0 1 {name=l10 sel=true lab=vss}
 C {devices/lab_pin.sym} -480 0 0 1 {name=l11 sel=true lab=vss}
-T {twice the diode, takes 2.5 uA out of iref} -440 -50 0 0 0.2 0.2 {}
+T {2.24 times the diode, takes 3.2 uA out of iref} -440 -50 0 0 0.2 0.2 {}
 T {temperature share} -1100 -250 0 0 0.2 0.2 {}
 T {vdd less three thresholds across R4, so the share grows with heat, most at high vdd} -1100 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 -150 0 0 {name=MP4 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} -1120 -150 0 0 {name=l107 sel=true lab=share_gate}
 C {devices/lab_pin.sym} -1080 -120 0 1 {name=l108 sel=true lab=share_gate}
 C {devices/lab_pin.sym} -1080 -150 0 1 {name=l109 sel=true lab=vdd}
 T {lvt, so the share turns on near 1.4 V} -1040 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -1100 -50 0 0 {name=R4 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1100 -50 0 0 {name=R4 L=352 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1100 -80 0 1 {name=l110 sel=true lab=share_gate}
 C {devices/lab_pin.sym} -1100 -20 0 1 {name=l111 sel=true lab=share_mid}
 C {devices/lab_pin.sym} -1120 -50 0 0 {name=l112 sel=true lab=vss}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} -920 -150 0 0 {name=l122 sel=true lab=share_gate}
 C {devices/lab_pin.sym} -880 -120 0 1 {name=l123 sel=true lab=iref}
 C {devices/lab_pin.sym} -880 -150 0 1 {name=l124 sel=true lab=vdd}
 T {2.5 times the diode, into iref} -840 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 0 0 0 {name=R2 L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 0 0 0 {name=R2 L=43.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -30 0 1 {name=l12 sel=true lab=iref}
 C {devices/lab_pin.sym} -300 30 0 1 {name=l13 sel=true lab=mirror_gate}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l14 sel=true lab=vss}
