@@ -91,6 +91,28 @@ Merge skew at code 15 on the drawn core
    ff_hot (clean-clone sign-off run). The window does not shrink with t_d,
    which is the open fault of the fixed window.
 
+Window with a starved share
+   A vbp-starved lvt PMOS switched onto the window by in_n, in parallel
+   with a 6 um resistor, shortened the code 15 window at ss_cold and
+   brought merge_skew to 5.64 ps (merge deck, drawn line). It was not kept,
+   because the kicks at the found code at ss_cold fell to about 33 to 36% of
+   t_d and the code 15 gate pulses there peaked at 1.23 to 1.43 V. Sourced
+   from open rather than vdd, the share had about 0.3 V less gate drive on
+   the slow open edge at ss_cold and only added capacitance to the window,
+   so the p_n pulses grew to 200 to 235 ps. With the share the resistor
+   loses part of its corner compensation, since the share is a larger part
+   of the window charge where the resistor is high, and a 7 um resistor put
+   tt over 45%.
+
+Merge cliff and vdd_tx bounce
+   At ss_cold the merge passes no p_n pulse shorter than about 135 ps (a
+   3 um window resistor gave no gate pulse at all), which bounds how far
+   the window can shrink at code 15. Stiff bond wires on vdd_tx and vss_tx,
+   in a diagnostic run, took the ss_cold skew from 9.07 to 5.49 ps, so about
+   3.5 ps of it is vdd_tx bounce at code 15, where the kicks are off the
+   tank period. The three attempts are recorded in ``doc/attempts`` and the
+   row stands as out of reach with this switch driver.
+
 Merge with equal rise and fall
    A merge sized by a search over the six stage widths changed the width of a
    100 ps input pulse by no more than 5 ps at tt, ss_cold, ff_hot, sf and fs
@@ -518,6 +540,16 @@ CPU time on the drawn core
 
    The whole ``.ci/run`` took 32.8 minutes of wall time on 8 cores in a
    fresh clone.
+
+CPU time after the bias retune
+   On a later machine, with the retuned bias and several benches at once,
+   the same benches took two to two and a half times the CPU of the table
+   above: burst at ss_cold 4890 s (50.7 minutes of wall time), trim 572 s
+   at tt, 495 s at ss_cold and 552 s at ff_hot, and merge 218 s at ss_cold
+   on the unchanged design. One ring run of 148 ns at code 15, alone with
+   two other ngspice processes, took 538 s, where it took about 340 s
+   before. The limits are twice the slowest of these: burst 170 minutes,
+   trim 25, modes 35 and merge 10.
 
 Layout
 ------
