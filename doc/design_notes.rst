@@ -88,7 +88,8 @@ Merge skew at code 15 on the drawn core
    the gate 9 to 21 ps early and widen from 102 to 126 ps, and merge_skew
    read 20.6 ps with the 19-finger reference (merge deck, drawn core). With
    21 fingers it reads 9.06 ps at ss_cold, 3.68 ps at tt and 2.41 ps at
-   ff_hot (clean-clone sign-off run). The window does not shrink with t_d,
+   ff_hot (clean-clone sign-off run), and 8.35, 2.94 and 2.49 ps after the
+   bias retune of the drift note. The window does not shrink with t_d,
    which is the open fault of the fixed window.
 
 Window with a starved share
@@ -549,7 +550,10 @@ CPU time after the bias retune
    on the unchanged design. One ring run of 148 ns at code 15, alone with
    two other ngspice processes, took 538 s, where it took about 340 s
    before. The limits are twice the slowest of these: burst 170 minutes,
-   trim 25, modes 35 and merge 10.
+   trim 25 and merge 10. The modes deck was not timed again, and its limit
+   of 35 minutes is its earlier 387 s at ss_cold scaled the same way. The whole ``.ci/run`` then took 52.6
+   minutes of wall time on 8 cores in a fresh clone of commit cb21eb2, of
+   which the haitone spec check took 2505 s.
 
 Layout
 ------

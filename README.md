@@ -19,45 +19,45 @@ pw_ext ┘  ▲  ▲  │ │  └──┬───┘   └──┬───�
 
 ## Results
 
-Every figure below is from `signoff run signoff/haitone.toml` as `.ci/run` runs it in a fresh clone of commit 47387d7, which carries this table's circuits and benches (32.8 minutes of wall time for the whole `.ci/run` on 8 cores). The delay line, the switch driver and the tank capacitor are simulated extracted from their drawn layouts; starve_bias, ring_mux, the prescaler and the core decoupler are simulated from their schematics. signoff labels such a mixed netlist "schematic". The corners pair 1.62 V, -40 C and the high resistor and MIM corners with the ss process (ss_cold), and 1.98 V, 85 C and the low passive corners with ff (ff_hot). Trim is found at 1.8 V and 27 C of each process and held at the corner. Kick widths and gaps are shares of t_d at the found code, from the burst bench's own N=4 burst. The margin is the smallest distance to the limit over the corners, in the row's unit; a negative margin is a miss.
+Every figure below is from `signoff run signoff/haitone.toml` as `.ci/run` runs it in a fresh clone of commit cb21eb2, which carries this table's circuits and benches (52.6 minutes of wall time for the whole `.ci/run` on 8 cores). The delay line, the switch driver and the tank capacitor are simulated extracted from their drawn layouts; starve_bias, ring_mux, the prescaler and the core decoupler are simulated from their schematics. signoff labels such a mixed netlist "schematic". The corners pair 1.62 V, -40 C and the high resistor and MIM corners with the ss process (ss_cold), and 1.98 V, 85 C and the low passive corners with ff (ff_hot). Trim is found at 1.8 V and 27 C of each process and held at the corner. Kick widths and gaps are shares of t_d at the found code, from the burst bench's own N=4 burst. The margin is the smallest distance to the limit over the corners, in the row's unit; a negative margin is a miss.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin |
 |---|---|---|---|---|---|
-| Burst centre frequency, N=4 (GHz) | 3.6 to 4.4 | 4.27 | 4.11 | 4.29 | 0.11 |
-| Swing into 50 ohm, N=4 (mVpp) | at least 200 | 444 | 301 | 479 | 101 |
-| -10 dB bandwidth, N=4 (GHz) | at least 1.2 | 1.43 | 1.39 | 1.45 | 0.19 |
-| -10 dB bandwidth, N=2 (GHz) | at least 2 | 2.50 | 2.47 | 2.58 | 0.47 |
-| Low-band rejection, N=4 (dB) | at least 12 | 16.1 | 16.0 | 15.9 | 3.9 |
-| Ring prediction error (%) | at most 3 | 0.39 | 0.40 | 0.86 | 2.14 |
+| Burst centre frequency, N=4 (GHz) | 3.6 to 4.4 | 4.30 | 4.05 | 4.34 | 0.06 |
+| Swing into 50 ohm, N=4 (mVpp) | at least 200 | 446 | 296 | 493 | 96 |
+| -10 dB bandwidth, N=4 (GHz) | at least 1.2 | 1.44 | 1.36 | 1.46 | 0.16 |
+| -10 dB bandwidth, N=2 (GHz) | at least 2 | 2.51 | 2.43 | 2.59 | 0.43 |
+| Low-band rejection, N=4 (dB) | at least 12 | 16.1 | 16.3 | 16.0 | 4.0 |
+| Ring prediction error (%) | at most 3 | 0.39 | 0.54 | 0.98 | 2.02 |
 | Power at 20 MHz PRF, N=4 (uW) | at most 400 | 347 |  |  | 53 |
-| Trim range, code 8 to 15 (%) | at least 25 | 29.6 | 26.8 | 33.1 | 1.8 |
-| Trim range, code 8 to 0 (%) | at least 25 | 100.4 | 103.6 | 101.7 | 75.4 |
-| Least carry step of the trim (%) | at least 2 | 6.36 | 6.93 | 6.10 | 4.10 |
-| Stage mismatch, sigma of 30 samples (%) | at most 3 | 1.06 |  |  | 1.94 |
-| Drift of t_d at code 11 over supply and temperature (%) | -4 to 4 | -1.37 to 3.71 | -3.70 to 5.23 | -1.91 to 2.83 | -1.23 |
+| Trim range, code 8 to 15 (%) | at least 25 | 30.0 | 27.1 | 33.3 | 2.1 |
+| Trim range, code 8 to 0 (%) | at least 25 | 100.9 | 104.4 | 101.0 | 75.9 |
+| Least carry step of the trim (%) | at least 2 | 6.39 | 6.99 | 6.08 | 4.08 |
+| Stage mismatch, sigma of 30 samples (%) | at most 3 | 1.26 |  |  | 1.74 |
+| Drift of t_d at code 11 over supply and temperature (%) | -4 to 4 | -1.30 to 2.58 | -2.79 to 3.98 | -3.45 to 3.75 | 0.02 |
 | Tank resonance against the trim target (%) | -1 to 1 | -0.29 |  |  | 0.71 |
-| Narrowest kick, share of t_d (%) | at least 30 | 40.6 | 40.2 | 34.8 | 4.8 |
-| Widest kick, share of t_d (%) | at most 45 | 42.1 | 42.3 | 35.3 | 2.7 |
-| Shortest gap below 0.3 V, share of t_d (%) | at least 33.3 | 44.8 | 43.5 | 52.2 | 10.2 |
-| Spread of the four kick widths (%) | at most 10 | 3.7 | 5.1 | 1.5 | 4.9 |
+| Narrowest kick, share of t_d (%) | at least 30 | 41.0 | 38.8 | 35.2 | 5.2 |
+| Widest kick, share of t_d (%) | at most 45 | 42.6 | 41.4 | 35.9 | 2.4 |
+| Shortest gap below 0.3 V, share of t_d (%) | at least 33.3 | 44.2 | 44.7 | 51.3 | 10.9 |
+| Spread of the four kick widths (%) | at most 10 | 3.8 | 6.2 | 2.1 | 3.8 |
 | Separate kicks at code 0 | exactly 4 | 4 | 4 | 4 | met |
 | Separate kicks at code 15 | exactly 4 | 4 | 4 | 4 | met |
-| Merge skew, codes 0 and 15 (ps) | at most 4 | 3.68 | 9.06 | 2.41 | -5.06 |
+| Merge skew, codes 0 and 15 (ps) | at most 4 | 2.94 | 8.35 | 2.49 | -4.35 |
 | Kicks without a trigger, test toggles | at most 0 | 0 | 0 | 0 | 0 |
 | Partial bursts, trigger swept over kick_en | at most 0 | 0 | 0 | 0 | 0 |
 | Late triggers that fire nothing | at most 0 | 0 | 0 | 0 | 0 |
 | Triggers at the port limits without a burst | at most 0 | 0 | 0 | 0 | 0 |
-| kick_en after test falls (ns) | at least 3 | 6.82 | 9.09 | 5.95 | 2.95 |
-| Bias headroom, codes 0 and 15 (mV) | at least 50 | 197 | 244 | 177 | 127 |
-| Burst energy, N=4, bias excluded (pJ), stretch | at most 5 | 14.4 | 10.2 | 19.3 | -14.3 |
-| Figure of merit (%), stretch | at least 1 | 2.38 | 1.60 | 2.05 | 0.60 |
-| Trim code found | | 11 | 11 | 11 | |
+| kick_en after test falls (ns) | at least 3 | 6.82 | 9.11 | 5.96 | 2.96 |
+| Bias headroom, codes 0 and 15 (mV) | at least 50 | 217 | 242 | 197 | 147 |
+| Burst energy, N=4, bias excluded (pJ), stretch | at most 5 | 14.4 | 10.2 | 19.2 | -14.2 |
+| Figure of merit (%), stretch | at least 1 | 2.39 | 1.58 | 2.17 | 0.58 |
+| Trim code found | | 12 | 11 | 12 | |
 
-Two rows are missed and stand in `signoff/pending`: the drift of t_d at ss_cold with 1.62 V and 27 C, where one supply share set by a poly resistor can't follow the process, and the merge skew at ss_cold, where the fixed window leaves the merge too little time to recover at code 15. The real-number model, the test logic and its flow are not built yet, so their rows are open too, and `signoff run` ends SIGNOFF OPEN. The kick path misses its budget at several corners that cross the locked pairs (see the design notes).
+One row is missed and stands in `signoff/pending`: the merge skew at ss_cold, where the fixed window leaves the merge too little time to recover at code 15. Three recorded attempts (`doc/attempts`) show it out of reach with the present switch driver, and the row names them, so it is printed as unmet and out of reach. The drift of t_d holds within 0.02 points of its limit at ss_cold, 1.62 V and 27 C. The real-number model, the test logic and its flow are not built yet, so their rows are open too, and `signoff run` ends SIGNOFF OPEN. The kick path misses its budget at several corners that cross the locked pairs, and the drift misses at ss with low passives (see the design notes).
 
 ## Kick path
 
-Each delay unit has two starved inverters, which set the stage delay t_d, and a pulse gate. A NAND of in and en gives a sharp copy of the rising edge, and the inverter after it (open) opens the p_n NAND at once. Through a 4 um res_high_po_0p69 resistor into the gate of the close inverter, open closes p_n again about 125 ps later at typical. The static part of that window is the close inverter, which slows where gates are slow, so the window grows at ss_cold by about as much as the drawn merge eats there. The window does not follow the trim code: the trim brings t_d to about 240 ps at every corner, and the kick is 35 to 42% of t_d there. switch_driver merges odd and even kicks in two static NAND paths that join at the NAND driving the 18 um switch, and an inverter pair buffers kick_en into both paths.
+Each delay unit has two starved inverters, which set the stage delay t_d, and a pulse gate. A NAND of in and en gives a sharp copy of the rising edge, and the inverter after it (open) opens the p_n NAND at once. Through a 4 um res_high_po_0p69 resistor into the gate of the close inverter, open closes p_n again about 125 ps later at typical. The static part of that window is the close inverter, which slows where gates are slow, so the window grows at ss_cold by about as much as the drawn merge eats there. The window does not follow the trim code: the trim brings t_d to about 240 ps at every corner, and the kick is 35 to 43% of t_d there. switch_driver merges odd and even kicks in two static NAND paths that join at the NAND driving the 18 um switch, and an inverter pair buffers kick_en into both paths.
 
 ## Drawn cells
 
@@ -109,10 +109,10 @@ The project needs, on the PATH: ngspice 45, xschem, Magic, GNU make, Python 3, t
 | out | inout | Switch drain and tank node, off chip through the pad |
 | ring_div | output | in0 divided by 16 in test mode |
 
-After test falls, kicks stay blocked until kick_en rises, 6.82 ns later at typical and 9.09 ns later at ss_cold (modes deck, drawn core). kick_en rises only while trig is low, so a trigger that is high when the hold-off ends is ignored whole. A trigger that rises while kick_en is rising can still fire a whole burst up to 1.3 ns late at ss_cold, and a trigger that rises in a window about 16 ps wide, about 0.2 ns before kick_en crosses VDD/2 at ss_cold, can leave two or three kicks. To be sure of a whole burst on time, keep trig low for 11 ns after test falls.
+After test falls, kicks stay blocked until kick_en rises, 6.82 ns later at typical and 9.11 ns later at ss_cold (modes deck, drawn core). kick_en rises only while trig is low, so a trigger that is high when the hold-off ends is ignored whole. A trigger that rises while kick_en is rising can still fire a whole burst up to 1.3 ns late at ss_cold, and a trigger that rises in a window about 16 ps wide, about 0.2 ns before kick_en crosses VDD/2 at ss_cold, can leave two or three kicks. To be sure of a whole burst on time, keep trig low for 11 ns after test falls.
 
 ## Trim
 
-The trim procedure runs at 1.8 V and 27 C. It takes the ring periods of the ring of 4 and the ring of 2, forms the counts that a tester reads over a window of 2^10 periods of a 100 ns clock, predicts f_SW = 4 / (T4 - T2), and picks the code whose f_SW lies nearest the tank's resonance with the bench load on a log scale, 4.18 GHz at typical. It draws a line through codes 11 and 15, where it settles on the drawn core, and then walks to the nearer code. The residual is then at most half a step, about 3%, either way. A target outside the trim range stops the procedure with an error.
+The trim procedure runs at 1.8 V and 27 C. It takes the ring periods of the ring of 4 and the ring of 2, forms the counts that a tester reads over a window of 2^10 periods of a 100 ns clock, predicts f_SW = 4 / (T4 - T2), and picks the code whose f_SW lies nearest the tank's resonance with the bench load on a log scale, 4.18 GHz at typical. It draws a line through codes 11 and 15, near where it settles on the drawn core (codes 11 and 12), and then walks to the nearer code. The residual is then at most half a step, about 3%, either way. A target outside the trim range stops the procedure with an error.
 
 The bench load includes the package wire (0.5 ohm, 1 nH) between the out pad and the DC block. It turns the antenna branch inductive at the tank frequency and lifts the resonance from 3.74 GHz to 4.18 GHz at typical (tank bench with and without the wire, schematic, tt).
