@@ -787,3 +787,15 @@ were not run again on that bias.
    * - ff, high passives
      - -2.64 to 3.20
      - 1.62 V, 27 C
+
+Three more crossed runs on the retuned bias, each alone in its own folder
+with ``signoff sim benches/crossed.toml``, drawn core. At ff with high
+passives, 1.98 V and 85 C the trim took code 7, and the burst gave fc of
+4.03 GHz, 581 mVpp and kicks of 43.8 to 44.5% of t_d, now inside the Kick
+timing budget (45.0 to 45.9% before the retune), with 522 uW. At ss with
+low passives the trim found f_SW of 3.11 GHz at code 11 and 3.73 GHz at
+code 15, under the 4.18 GHz target, and stopped there (3.92 GHz before the
+retune); its trim deck at 1.62 V and -40 C gives 29.4% fast range. At ff,
+1.62 V and 85 C the merge deck gives four pulses at codes 0 and 15 and
+7.45 ps of merge skew (8.1 ps before). The burst took 4249 s of CPU and
+42.8 minutes of wall time at ff with high passives.
