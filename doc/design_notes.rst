@@ -548,10 +548,11 @@ CPU time after the bias retune
    above: burst at ss_cold 4890 s (50.7 minutes of wall time), trim 572 s
    at tt, 495 s at ss_cold and 552 s at ff_hot, and merge 218 s at ss_cold
    on the unchanged design. One ring run of 148 ns at code 15, alone with
-   two other ngspice processes, took 538 s, where it took about 340 s
-   before. The limits are twice the slowest of these: burst 170 minutes,
-   trim 25 and merge 10. The modes deck was not timed again, and its limit
-   of 35 minutes is its earlier 387 s at ss_cold scaled the same way. The whole ``.ci/run`` then took 52.6
+   two other ngspice processes, took 538 s, where ring runs of 100 to
+   170 ns took 2.5 to 6.6 minutes before. The limits are twice the slowest
+   of these: burst 170 minutes, trim 25 and merge 10. The modes deck was
+   not timed again, and its limit of 35 minutes is its earlier 387 s at
+   ss_cold scaled the same way. The whole ``.ci/run`` then took 52.6
    minutes of wall time on 8 cores in a fresh clone of commit cb21eb2, of
    which the haitone spec check took 2505 s.
 
