@@ -143,6 +143,121 @@ Switch of 18 um
    The switch is 18 um in four fingers, which gives 324 mVpp at ss_cold and
    503 mVpp at tt in the same bursts.
 
+Resistor window on a slow die with nominal passives
+   On ss transistors with nominal res_high_po and MIM at 1.62 V the 4 um
+   window resistor gave p_k_n pulses of about 139 ps, and the switch driver
+   turned them into runts that peaked at 1.33 V on the switch gate, 26.0 to
+   30.6% of t_d wide. The burst bench read 139.3 mVpp at -40 C and 181.3 mVpp
+   at 27 C (drawn core, code 14). The window's RC part, about 100 ps, moves
+   by 14% with the resistor corner, while at ss, 1.62 V and -40 C the switch
+   driver gives a full-swing gate pulse only once it is about 95 ps wide, 39%
+   of t_d. The gate_pulse bench shows that limit whatever the merge's sizing
+   (93 ps at full swing from 140 ps inputs, a 1.46 V runt from 130 ps, with
+   the first, second or last NAND 1.5 times wider). The locked ss_cold corner
+   pairs ss with high resistors, which widened the window just enough. The
+   corner ss_cold_nom now holds that die in the sign-off.
+
+Starved windows that missed
+   Each was tried with its devices added to the extracted line as netlist
+   devices, on a scratch kick bench at a fixed code at fourteen corners. A
+   vbp-starved pull-up switched by in_n had no resistor corner, but it
+   followed the PMOS alone and grew with supply at -40 C: fs read 47 to 48%
+   of t_d, and ss and ff at 1.98 V and -40 C 46 to 48%. A vbn-starved fall
+   into an inverter followed the NMOS alone, and sf read 44 to 46%. A
+   transmission gate in place of the resistor was 1.8 times slower at
+   ss_cold than at tt, like a static gate. A copy of two line stages with a
+   lighter load followed the starving current, so it came out 11% shorter at
+   ss_cold than at tt, where the merge needs it longer. A resistor in
+   parallel with the starved pair carried most of the charge, and the kicks
+   were runts at every ss corner.
+
+Window from a starved pair
+   The window now closes after one vbn-starved fall and one vbp-starved
+   rise. open lets the 89.6 um MN14 pull wfall down through MN15, wfall lets
+   the 120.4 um lvt MP15 charge wpair through MP16, and wpair charges the
+   close inverter's gate through a 1 um res_high_po (R1). The resistor
+   corner acts on about 20 ps of the window. Both starving devices follow
+   the trimmed currents, and the switches and the close inverter add a
+   static part that widens the window where gates are slow. The merge's
+   first NAND pfets went from 14 to 16 um, which lets a narrower p_k_n pulse
+   through at ss. Sized on the schematic devices, the pair gave 39 to 42% of
+   t_d at tt and ss_cold, but extracted junctions and wire on wfall, wpair,
+   wsn and wsp widened it by 15% at tt and 18% at ss_cold, and the starving
+   devices were redrawn about 40% wider. On the drawn line the p_k_n pulses
+   are 117 ps at tt, 151 ps at ss_cold and 92 ps at ff_hot, and the kicks
+   read as below (scratch kick bench, drawn core, codes near the trim's).
+   The delay line grew from 6155 to 10208 um2.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - Kick widths (% of t_d)
+        - Vpp (mV)
+      * - tt
+        - 12
+        - 38.6 to 40.0
+        - 431
+      * - ss_cold
+        - 11
+        - 40.9 to 43.6
+        - 318
+      * - ff_hot
+        - 12
+        - 30.6 to 31.1
+        - 430
+      * - ss, nominal passives, 1.62 V, -40 C
+        - 14
+        - 38.9 to 41.7
+        - 294
+      * - ss, nominal passives, 1.62 V, 27 C
+        - 14
+        - 39.0 to 40.9
+        - 270
+      * - ss, high passives, 1.62 V, 27 C
+        - 11
+        - 41.0 to 42.9
+        - 292
+      * - ss, low passives, 1.62 V, -40 C
+        - 15
+        - 35.2 to 38.2
+        - 237
+      * - ss, 1.62 V, 85 C
+        - 14
+        - 39.6 to 41.5
+        - 263
+      * - ss, 1.98 V, -40 C
+        - 14
+        - 36.8 to 38.2
+        - 495
+      * - ff, 1.62 V, 85 C
+        - 10
+        - 37.8 to 39.2
+        - 354
+      * - ff, 1.98 V, -40 C
+        - 10
+        - 39.6 to 40.2
+        - 754
+      * - ff, high passives, 1.98 V, 85 C
+        - 7
+        - 34.3 to 34.9
+        - 488
+      * - sf, 1.8 V, 27 C
+        - 14
+        - 36.5 to 38.1
+        - 431
+      * - fs, 1.8 V, 27 C
+        - 10
+        - 39.7 to 40.9
+        - 409
+
+   The window shrinks with temperature at 1.98 V (39.6% at ff, -40 C
+   against 30.6% at ff_hot), because the bias adds current at 85 C that
+   the pair follows more closely than the line does, so ff_hot holds the
+   narrowest kick. The widest is the first kick at ss_cold, where only it
+   meets a quiet ground.
+
 Delay unit and bias
 -------------------
 

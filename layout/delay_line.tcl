@@ -1,7 +1,11 @@
 if {[catch {
 
-# window resistor length in um; the unit leaves room for up to 8
-set window_length 4
+# kick window sizes in um, retuned after extraction; the fingers follow from them
+set mn14_width 89.6
+set mp15_width 120.4
+set mn15_width 20.4
+set mp16_width 20.4
+set r1_length 1
 
 snap internal
 drc off
@@ -12,6 +16,12 @@ file delete -force delay_unit.mag delay_line.mag
 # internal units of 5 nm
 proc um {value} {
     return [expr {int(round($value * 200.0))}]
+}
+
+# an even count of fingers no longer than limit, so both outer strips carry one node
+proc fingers {width limit} {
+    set count [expr {2 * int(ceil($width / $limit / 2.0 - 1e-6))}]
+    return [list w [expr {round(200.0 * $width / $count) / 200.0}] nf $count]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -325,8 +335,6 @@ proc pulse_gate {p n} {
     set x [strap_x $p]
     set top [gate $n top]
     set bottom [gate $p bottom]
-    gate $p top
-    gate $n bottom
     via1h $x $top
     via1h $x $bottom
     riser $x $top $bottom
@@ -341,6 +349,11 @@ proc pulse_out {p p_strips n n_strips} {
     join_strips $y_n [list $n $n_strips]
     riser $x $y_p $y_n
     return $x
+}
+
+proc strip_count {name} {
+    global devices
+    return [llength [dict get $devices $name strips]]
 }
 
 proc evens {count} {
@@ -363,6 +376,22 @@ proc pulse_column {p p_args n n_args x} {
     return [expr {max([lindex [box_of $p] 2], [lindex [box_of $n] 2]) + $gap}]
 }
 
+# window column, p on the pulse p row's bottom edge over n on the window n row's top edge
+proc window_column {p p_spec n n_spec x} {
+    global pulse_p_bottom window_n_top gap
+    device $p $x $pulse_p_bottom bottom sky130_fd_pr__[lindex $p_spec 0] {*}[lrange $p_spec 1 end]
+    device $n $x $window_n_top top sky130_fd_pr__[lindex $n_spec 0] {*}[lrange $n_spec 1 end]
+    return [expr {max([lindex [box_of $p] 2], [lindex [box_of $n] 2]) + $gap}]
+}
+
+# gate bar carried on sideways to a riser at x; returns the bar's y
+proc gate_to {name side x} {
+    set y [gate $name $side]
+    rect metal1 [expr {[lindex [box_of $name] 2] - 100}] [expr {$y - 23}] $x [expr {$y + 23}]
+    via1h $x $y
+    return $y
+}
+
 # delay unit
 load delay_unit
 set devices [dict create]
@@ -370,16 +399,30 @@ set drops [dict create]
 
 set gap [um 0.6]
 set rail_clear [um 0.7]
+set res_clear [um 0.8]
 
-# rows from the bottom: vss rail, window resistor, pulse n row, pulse channel,
-# pulse p row, vdd rail, stage p row, stage channel, stage n row, vss rail
+# window fingers: the bias n row must end 1.8 um under the pulse p row, and the
+# switches keep short gates
+set bias_n_finger 6.4
+set bias_p_finger 8.8
+set switch_finger 4
+set mn14 [fingers $mn14_width $bias_n_finger]
+set mp15 [fingers $mp15_width $bias_p_finger]
+set mn15 [fingers $mn15_width $switch_finger]
+set mp16 [fingers $mp16_width $switch_finger]
+
+# rows from the bottom: vss rail, pulse n row, pulse channel, pulse p row, vdd rail,
+# stage p row, stage channel, stage n row, vss rail. the window pair sits right of the pulse
+# columns in taller rows of its own, and XMP15 sets the height of the vdd rail
 set vss_low_y 48
-set res_y [um 1.2]
 set pulse_n_bottom [um 2.6]
 set pulse_n_top [expr {$pulse_n_bottom + [um 3.5]}]
 set pulse_p_bottom [expr {$pulse_n_top + [um 3.3]}]
 set pulse_p_top [expr {$pulse_p_bottom + [um 3.5]}]
-set vdd_y [expr {$pulse_p_top + $rail_clear + 48}]
+set window_n_bottom [expr {$vss_low_y + 48 + $rail_clear}]
+set window_n_top [expr {$window_n_bottom + [um $bias_n_finger]}]
+set window_p_top [expr {$pulse_p_bottom + [um [dict get $mp15 w]]}]
+set vdd_y [expr {max($pulse_p_top, $window_p_top) + $rail_clear + 48}]
 set stage_p_bottom [expr {$vdd_y + 48 + $rail_clear}]
 set stage_p_top [expr {$stage_p_bottom + [um 5.0]}]
 set stage_n_bottom [expr {$stage_p_top + [um 1.5]}]
@@ -412,7 +455,7 @@ foreach {p p_args n n_args} $stage {
     }
     set x [expr {max([lindex [box_of $p] 2], [lindex [box_of $n] 2]) + $gap}]
 }
-set unit_width [expr {$x - $gap + [um 0.5]}]
+set stage_right [expr {$x - $gap}]
 
 # pulse columns: the open inverter under the in_n column, the nand right beside it
 set in_n_x [lindex [strip XMP6 1] 0]
@@ -420,25 +463,26 @@ set x [expr {$in_n_x + 60}]
 set x [pulse_column XMP8 {w 3 nf 2} XMN8 {w 1.5 nf 2} $x]
 set x [pulse_column XMP12 {w 1 nf 2} XMN12 {w 2.5 nf 4} $x]
 set x [pulse_column XMP13 {w 3.33 nf 6} XMN13 {w 2.5 nf 4} $x]
-set pn_x [expr {$unit_width - [um 0.45]}]
-
-# window resistor on its side along the lower rail, the open head under the nand's strap
-set head [um 2.16]
-device XR1 0 0 bottom sky130_fd_pr__res_high_po_0p69 l $window_length
-select cell XR1
-rotate 90
-select clear
-select cell XR1
-lassign [box values] cx1 cy1 cx2 cy2
-move to [expr {[strap_x XMN12] - $head / 2}] [expr {$res_y - ($cy2 - $cy1) / 2}]
-lassign [box values] rx1 ry1 rx2 ry2
-select clear
-if {$rx2 > $pn_x - [um 0.6]} {error "window resistor overruns the unit"}
-
-# window inverter with its strap on the far head, wherever the resistor's length puts it
-set x [expr {max($x, $rx2 - $head / 2 + 60)}]
 set x [pulse_column XMP11 {w 3.5 nf 4} XMN11 {w 3.5 nf 2} $x]
-if {$x > $pn_x} {error "pulse columns overrun the unit"}
+
+# window resistor beside XMN11, its lower head level with XMN11's gate bar,
+# then the wfall, open and bias columns. res_clear holds the resistor off n+ diffusion
+device XR1 [expr {[lindex [box_of XMN11] 2] + $res_clear}] $window_n_bottom bottom \
+    sky130_fd_pr__res_high_po_0p69 l $r1_length
+lassign [box_of XR1] rx1 ry1 rx2 ry2
+if {$ry2 > $pulse_p_bottom - [um 1.0]} {error "window resistor runs into the pulse p row"}
+set x [expr {max($x, $rx2 + $res_clear)}]
+set x [window_column XMP16 [list pfet_01v8 l 0.15 {*}$mp16 topc 0 botc 1] \
+    XMN16 {nfet_01v8 w 3 l 0.15 nf 1 topc 1 botc 0} $x]
+set x [window_column XMP14 {pfet_01v8 w 1 l 0.15 nf 1 topc 0 botc 1} \
+    XMN15 [list nfet_01v8 l 0.15 {*}$mn15 topc 1 botc 0] $x]
+set x [window_column XMP15 [list pfet_01v8_lvt l 0.35 {*}$mp15 topc 1 botc 0] \
+    XMN14 [list nfet_01v8 l 0.35 {*}$mn14 topc 1 botc 0] $x]
+
+# bias columns right of the window pair and of the stage, clear of unit 5's end drop
+set vbp_x [expr {max($x - $gap, $stage_right) + [um 0.45]}]
+set vbn_x [expr {$vbp_x + [um 0.5]}]
+set unit_width [expr {$vbn_x + [um 0.6]}]
 
 # rails and well; the contact rows stop short of the en column, where the line
 # may drop a via onto the vdd rail
@@ -561,28 +605,65 @@ via2 $close_n_x $t2
 via2 $close_n_gate $t2
 track $t2 [expr {$close_n_gate - 40}] [expr {$close_n_x + 40}]
 
-# output nand: p_n on the drains, leaving from the last one; stack between the pull-downs
+# output nand: p_n on the drains, dropping from the last one to the bottom edge;
+# stack between the pull-downs
 set y_p [level_y XMP12 bottom 0]
 join_strips $y_p {XMP12 1 XMP13 {1 3 5}}
 set y_n [level_y XMN12 top 0]
 join_strips $y_n {XMN12 {1 3}}
 riser [lindex [strip XMP12 1] 0] $y_p $y_n
-set p_n_x [lindex [strip XMP13 5] 0]
-riser $p_n_x $y_p $t1
-via2 $p_n_x $t1
-via2 $pn_x $t1
-track $t1 [expr {$p_n_x - 40}] [expr {$pn_x + 40}]
-riser $pn_x 0 $t1
+set pn_x [lindex [strip XMP13 5] 0]
+riser $pn_x 0 $y_p
 join_strips [level_y XMN12 top 1] {XMN12 {0 2 4} XMN13 {1 3}}
 
-# resistor heads on metal1 to the gates of open and window
-set head_y [expr {($ry1 + $ry2) / 2}]
-foreach {x1 x2 name} [list $rx1 [expr {$rx1 + $head}] XMN12 [expr {$rx2 - $head}] $rx2 XMN11] {
-    set gx [strap_x $name]
-    set y [gate $name bottom]
-    rect metal1 [expr {min($x1, $gx - 26)}] [expr {$head_y - 59}] [expr {max($x2, $gx + 26)}] [expr {$head_y + 59}]
-    rect metal1 [expr {$gx - 26}] $head_y [expr {$gx + 26}] $y
+# window supplies
+to_rail XMN16 {1} $vss_low_y 1
+to_rail XMN14 [evens [strip_count XMN14]] $vss_low_y 1
+to_rail XMP14 {0} $vdd_y 1
+to_rail XMP15 [evens [strip_count XMP15]] $vdd_y 0
+
+# window columns: wpair on XMP16's outer strips, wfall on the inner strips of XMN15
+set wfall_gate [pulse_gate XMP16 XMN16]
+set open_window [pulse_gate XMP14 XMN15]
+pulse_out XMP16 [evens [strip_count XMP16]] XMN16 {0}
+set wfall_x [pulse_out XMP14 {1} XMN15 [odds [strip_count XMN15]]]
+join_strips [level_y XMN15 top 1] [list XMN15 [evens [strip_count XMN15]] XMN14 [odds [strip_count XMN14]]]
+join_strips [level_y XMP16 top] [list XMP16 [odds [strip_count XMP16]] XMP15 [odds [strip_count XMP15]]]
+
+# open comes over from the open inverter and wfall goes back to XMP16 and XMN16 on
+# metal3, one above the other in the window channel
+set wfall_y [expr {[gate XMN15 top] + 70}]
+set open_y [expr {$wfall_y + 140}]
+if {$open_y > [gate XMP14 bottom]} {error "window channel too low for open and wfall"}
+via2 $open_x $open_y
+via2 $open_window $open_y
+track $open_y [expr {$open_x - 40}] [expr {$open_window + 40}]
+via2 $wfall_gate $wfall_y
+via2 $wfall_x $wfall_y
+track $wfall_y [expr {$wfall_gate - 40}] [expr {$wfall_x + 40}]
+
+# window: XMN11's lower gate bar runs on into the resistor's lower head
+set r1_x [expr {($rx1 + $rx2) / 2}]
+set pads {}
+foreach pad [dict get $devices XMN11 pads] {
+    if {[lindex $pad 3] < [lindex [box_of XMN11] 1]} {lappend pads $pad}
 }
+lassign [extent $pads] px1 py1 px2 py2
+rect metal1 $px1 $py1 $r1_x $py2
+
+# wpair: the middle of the 2.16 um upper head to XMN16's drain
+set head_y [expr {$ry2 - [um 1.08]}]
+lassign [strip XMN16 0] sx sy1 sy2
+if {$head_y - 30 < $sy1} {error "window resistor head below XMN16"}
+rect metal1 $r1_x [expr {$head_y - 30}] $sx [expr {$head_y + 30}]
+
+# bias gates out to their columns
+set y [gate_to XMP15 top $vbp_x]
+riser $vbp_x $y $vbp_y
+via2 $vbp_x $vbp_y
+set y [gate_to XMN14 top $vbn_x]
+riser $vbn_x $y $vbn_y
+via2 $vbn_x $vbn_y
 
 land_drops [list $en_x $in_n_x]
 
@@ -695,7 +776,7 @@ set n_load_top [um -1.2]
 set n_load_bottom [expr {$n_load_top - [um 3.0]}]
 set pulse_load_y [expr {$n_load_bottom - [um 1.0]}]
 set p_load_top [expr {$pulse_load_y - [um 1.0]}]
-set vdd_low_y [expr {$p_load_top - [um 3.5] - $rail_clear - 48}]
+set vdd_low_y [expr {$p_load_top - [um 4.0] - $rail_clear - 48}]
 set reach [dict create]
 set load_rail_y [um -0.25]
 rect metal1 [expr {$pn_x - [um 6.5]}] [um -0.5] [expr {$pn_x + [um 0.3]}] 0
@@ -703,10 +784,10 @@ rect metal1 [expr {5 * $unit_width + $pn_x - [um 6.5]}] [um -0.5] [expr {5 * $un
 set loads {
     0 XM1 {nfet_01v8 w 3 nf 2}
     0 XM2 {nfet_01v8 w 3 nf 2}
-    0 XM3 {pfet_01v8 w 3.5 nf 4}
+    0 XM3 {pfet_01v8 w 4 nf 4}
     5 XM4 {nfet_01v8 w 3 nf 2}
     5 XM5 {nfet_01v8 w 3 nf 2}
-    5 XM6 {pfet_01v8 w 3.5 nf 4}
+    5 XM6 {pfet_01v8 w 4 nf 4}
 }
 set x_next [dict create]
 foreach {k name spec} $loads {

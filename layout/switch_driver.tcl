@@ -215,12 +215,12 @@ if {[catch {
         device n $na6 3 $x2
         device n $na4 3 $x3
         device n $na5 3 $x4 channel rail
-        device p $pa1 7 $x2 channel rail
-        device p $pa2 7 $x3 channel rail
+        device p $pa1 8 $x2 channel rail
+        device p $pa2 8 $x3 channel rail
         supply n 3 $x2
         supply n 3 $x3
-        supply p 7 $x2
-        supply p 7 $x3
+        supply p 8 $x2
+        supply p 8 $x3
         foot $x1 $x3 4.0
         foot $x4 $x2 5.0
         comb $x2 [list $x1 $x2]

@@ -114,18 +114,13 @@ C {devices/lab_pin.sym} 820 570 0 1 {name=l57 sel=true lab=vdd}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l58 sel=true lab=in_n}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l59 sel=true lab=open}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l60 sel=true lab=vdd}
-T {drives the window resistor} 840 540 0 0 0.2 0.2 {}
+T {drives the window's first stage} 840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN8 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 sel=true lab=open}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 sel=true lab=in_n}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l63 sel=true lab=vss}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 900 0 0 {name=R1 L=4 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 870 0 1 {name=l81 sel=true lab=window}
-C {devices/lab_pin.sym} 800 930 0 1 {name=l82 sel=true lab=open}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l83 sel=true lab=vss}
-T {sets the kick width with the close inverter gate, 0.69 um wide for matching} 840 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP11 W=14 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l84 sel=true lab=vdd}
@@ -167,4 +162,51 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=l105 sel=true lab=close_n}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l106 sel=true lab=vss}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l107 sel=true lab=vss}
 T {two starved inverters set t_d} -600 -120 0 0 0.25 0.25 {}
-T {p_n is low from the rise of in until the window resistor has charged the close inverter} -600 -160 0 0 0.25 0.25 {}
+T {p_n is low from the rise of in until a vbn-starved fall and a vbp-starved rise have charged the close inverter} -600 -160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MN15 W=20.4 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.958 as=3.944 pd=22.14 ps=29.52 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=lw75 sel=true lab=wfall}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=lw76 sel=true lab=open}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=lw77 sel=true lab=wsn}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=lw78 sel=true lab=vss}
+T {wide so MN14 sets the fall} 40 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MN14 W=89.6 L=0.35 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
+ad=12.992 as=14.848 pd=93.66 ps=107.04 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=lw79 sel=true lab=wsn}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=lw80 sel=true lab=vbn}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=lw81 sel=true lab=vss}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=lw82 sel=true lab=vss}
+T {vbn share of the window} 440 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MP14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=lw83 sel=true lab=vdd}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=lw84 sel=true lab=open}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=lw85 sel=true lab=wfall}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=lw86 sel=true lab=vdd}
+T {recharges wfall between kicks} 840 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=MP15 W=120.4 L=0.35 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=17.458 as=19.952 pd=124.46 ps=142.24 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=lw87 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=lw88 sel=true lab=vbp}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=lw89 sel=true lab=wsp}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=lw90 sel=true lab=vdd}
+T {vbp share of the window, lvt for headroom} 1240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MP16 W=20.4 L=0.15 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.958 as=3.944 pd=22.14 ps=29.52 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1470 0 1 {name=lw91 sel=true lab=wsp}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=lw92 sel=true lab=wfall}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=lw93 sel=true lab=wpair}
+C {devices/lab_pin.sym} 1620 1500 0 1 {name=lw94 sel=true lab=vdd}
+T {wide so MP15 sets the rise} 1640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MN16 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=lw95 sel=true lab=wpair}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=lw96 sel=true lab=wfall}
+C {devices/lab_pin.sym} 2020 1530 0 1 {name=lw97 sel=true lab=vss}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=lw98 sel=true lab=vss}
+T {clears wpair between kicks} 2040 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 1800 0 0 {name=R1 L=1 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1770 0 1 {name=lw99 sel=true lab=window}
+C {devices/lab_pin.sym} 0 1830 0 1 {name=lw100 sel=true lab=wpair}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=lw101 sel=true lab=vss}
+T {fixed share of the window into the close inverter gate} 40 1740 0 0 0.2 0.2 {}

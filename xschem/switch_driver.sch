@@ -38,15 +38,15 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 sel=true lab=kick_on}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sel=true lab=kick_en_n}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 sel=true lab=vss_tx}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 sel=true lab=vss_tx}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MA1 W=14 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MA1 W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 sel=true lab=vdd_tx}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sel=true lab=p1_n}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 sel=true lab=odd}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 sel=true lab=vdd_tx}
-T {odd kicks, 26 um on each p_k_n} 1640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MA2 W=14 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {odd kicks, 28 um on each p_k_n; the wide pull-up lets short kicks through at ss} 1640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MA2 W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 sel=true lab=vdd_tx}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 sel=true lab=p3_n}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 sel=true lab=odd}
@@ -76,15 +76,15 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l37 sel=true lab=a_lower}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 sel=true lab=p1_n}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l39 sel=true lab=vss_tx}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l40 sel=true lab=vss_tx}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MB1 W=14 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MB1 W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l41 sel=true lab=vdd_tx}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 sel=true lab=p2_n}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l43 sel=true lab=even}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l44 sel=true lab=vdd_tx}
 T {even kicks, same as odd} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MB2 W=14 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MB2 W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l45 sel=true lab=vdd_tx}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 sel=true lab=p4_n}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l47 sel=true lab=even}

@@ -57,7 +57,7 @@ One row is missed and stands in `signoff/pending`: the merge skew at ss_cold, wh
 
 ## Kick path
 
-Each delay unit has two starved inverters, which set the stage delay t_d, and a pulse gate. A NAND of in and en gives a sharp copy of the rising edge, and the inverter after it (open) opens the p_n NAND at once. Through a 4 um res_high_po_0p69 resistor into the gate of the close inverter, open closes p_n again about 125 ps later at typical. The static part of that window is the close inverter, which slows where gates are slow, so the window grows at ss_cold by about as much as the drawn merge eats there. The window does not follow the trim code: the trim brings t_d to about 240 ps at every corner, and the kick is 35 to 43% of t_d there. switch_driver merges odd and even kicks in two static NAND paths that join at the NAND driving the 18 um switch, and an inverter pair buffers kick_en into both paths.
+Each delay unit has two starved inverters, which set the stage delay t_d, and a pulse gate. A NAND of in and en gives a sharp copy of the rising edge, and the inverter after it (open) opens the p_n NAND at once. A starved pair closes p_n again: open lets a vbn-starved device pull wfall down, wfall lets a vbp-starved lvt device charge wpair, and wpair charges the gate of the close inverter through a 1 um res_high_po_0p69 resistor. The pair follows the trimmed starving currents, so the resistor corner acts only on the short resistor, and its switches and the close inverter add a static part that widens the window where gates are slow. p_n is low for about 117 ps at typical, 151 ps at ss_cold and 92 ps at ff_hot at the found code (scratch kick bench, drawn core). switch_driver merges odd and even kicks in two static NAND paths that join at the NAND driving the 18 um switch, and an inverter pair buffers kick_en into both paths. At ss, 1.62 V and -40 C the switch driver gives a full-swing gate pulse only once it is about 95 ps wide, 39% of t_d, so the kicks there sit between that and the 45% limit.
 
 ## Drawn cells
 
