@@ -46,6 +46,7 @@ xn2 0 node 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 p
 cwire node 0 10f
 .ends
 
+.save v(xdut.line_start) v(o1) v(o2) v(o3) v(o4)
 .tran 2p 6n
 
 .meas tran rise1 trig v(xdut.line_start) val={vdd/2} rise=1 targ v(o1) val={vdd/2} rise=1

@@ -10,6 +10,7 @@ vsuptx vdd_tx_pin 0 {vdd}
 vdrv vdrv 0 {vdd}
 xrig vdd_pin vdd_tx_pin vdrv rig vsup={vdd} code=8 pwext=1 ttrig=2n
 
+.save v(xrig.xdut.o1) v(xrig.xdut.o2) v(xrig.xdut.o3)
 .tran 10p 6n
 .meas tran d2 trig v(xrig.xdut.o1) val={vdd/2} rise=1 targ v(xrig.xdut.o2) val={vdd/2} rise=1
 .meas tran d3 trig v(xrig.xdut.o2) val={vdd/2} rise=1 targ v(xrig.xdut.o3) val={vdd/2} rise=1

@@ -2,55 +2,106 @@ Stage delay across the trim codes, from the spacing of the first and last kicks
 
 .include ../netlist/haitone.spice
 .include rig.spice
-.param vdd=1.8
+.param vdd=1.8 code=0
 
-* one rig a code, each on its own supplies
+vsup vdd_pin 0 {vdd}
+vsuptx vdd_tx_pin 0 {vdd}
 vdrv vdrv 0 {vdd}
-vsup0 vdd0 0 {vdd}
-vsuptx0 vdd_tx0 0 {vdd}
-xcode0 vdd0 vdd_tx0 vdrv rig vsup={vdd} code=0 pwext=1 ttrig=2n
-vsup1 vdd1 0 {vdd}
-vsuptx1 vdd_tx1 0 {vdd}
-xcode1 vdd1 vdd_tx1 vdrv rig vsup={vdd} code=1 pwext=1 ttrig=2n
-vsup2 vdd2 0 {vdd}
-vsuptx2 vdd_tx2 0 {vdd}
-xcode2 vdd2 vdd_tx2 vdrv rig vsup={vdd} code=2 pwext=1 ttrig=2n
-vsup3 vdd3 0 {vdd}
-vsuptx3 vdd_tx3 0 {vdd}
-xcode3 vdd3 vdd_tx3 vdrv rig vsup={vdd} code=3 pwext=1 ttrig=2n
-vsup4 vdd4 0 {vdd}
-vsuptx4 vdd_tx4 0 {vdd}
-xcode4 vdd4 vdd_tx4 vdrv rig vsup={vdd} code=4 pwext=1 ttrig=2n
-vsup7 vdd7 0 {vdd}
-vsuptx7 vdd_tx7 0 {vdd}
-xcode7 vdd7 vdd_tx7 vdrv rig vsup={vdd} code=7 pwext=1 ttrig=2n
-vsup8 vdd8 0 {vdd}
-vsuptx8 vdd_tx8 0 {vdd}
-xcode8 vdd8 vdd_tx8 vdrv rig vsup={vdd} code=8 pwext=1 ttrig=2n
-vsup15 vdd15 0 {vdd}
-vsuptx15 vdd_tx15 0 {vdd}
-xcode15 vdd15 vdd_tx15 vdrv rig vsup={vdd} code=15 pwext=1 ttrig=2n
+xrig vdd_pin vdd_tx_pin vdrv rig vsup={vdd} code={code} pwext=1 ttrig=2n
 
-* three stage delays from the fall of p1_n to the fall of p4_n, as the kicks are spaced
-.tran 10p 8n
-.meas tran spacing0 trig v(xcode0.xdut.p1_n) val={vdd/2} fall=1 targ v(xcode0.xdut.p4_n) val={vdd/2} fall=1
-.meas tran spacing1 trig v(xcode1.xdut.p1_n) val={vdd/2} fall=1 targ v(xcode1.xdut.p4_n) val={vdd/2} fall=1
-.meas tran spacing2 trig v(xcode2.xdut.p1_n) val={vdd/2} fall=1 targ v(xcode2.xdut.p4_n) val={vdd/2} fall=1
-.meas tran spacing3 trig v(xcode3.xdut.p1_n) val={vdd/2} fall=1 targ v(xcode3.xdut.p4_n) val={vdd/2} fall=1
-.meas tran spacing4 trig v(xcode4.xdut.p1_n) val={vdd/2} fall=1 targ v(xcode4.xdut.p4_n) val={vdd/2} fall=1
-.meas tran spacing7 trig v(xcode7.xdut.p1_n) val={vdd/2} fall=1 targ v(xcode7.xdut.p4_n) val={vdd/2} fall=1
-.meas tran spacing8 trig v(xcode8.xdut.p1_n) val={vdd/2} fall=1 targ v(xcode8.xdut.p4_n) val={vdd/2} fall=1
-.meas tran spacing15 trig v(xcode15.xdut.p1_n) val={vdd/2} fall=1 targ v(xcode15.xdut.p4_n) val={vdd/2} fall=1
-.meas tran td0_ps param='spacing0 / 3 * 1e12'
-.meas tran td8_ps param='spacing8 / 3 * 1e12'
-.meas tran td15_ps param='spacing15 / 3 * 1e12'
-.meas tran range_fast_pct param='100 * (1 - spacing15 / spacing8)'
-.meas tran range_slow_pct param='100 * (spacing0 / spacing8 - 1)'
+* one code a run: eight chips in one transient held about 6 GB of device models
+* three stage delays from the fall of p1_n to the fall of p4_n, as the kicks are spaced;
+* each is kept as a variable because the next tran starts a plot of its own
+.control
+save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
+tran 10p 8n
+let half = vdd_pin[0] / 2
+meas tran spacing_code0 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
+set spacing0 = $&spacing_code0
+
+alterparam code=1
+reset
+save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
+tran 10p 8n
+let half = vdd_pin[0] / 2
+meas tran spacing_code1 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
+set spacing1 = $&spacing_code1
+
+alterparam code=2
+reset
+save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
+tran 10p 8n
+let half = vdd_pin[0] / 2
+meas tran spacing_code2 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
+set spacing2 = $&spacing_code2
+
+alterparam code=3
+reset
+save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
+tran 10p 8n
+let half = vdd_pin[0] / 2
+meas tran spacing_code3 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
+set spacing3 = $&spacing_code3
+
+alterparam code=4
+reset
+save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
+tran 10p 8n
+let half = vdd_pin[0] / 2
+meas tran spacing_code4 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
+set spacing4 = $&spacing_code4
+
+alterparam code=7
+reset
+save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
+tran 10p 8n
+let half = vdd_pin[0] / 2
+meas tran spacing_code7 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
+set spacing7 = $&spacing_code7
+
+alterparam code=8
+reset
+save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
+tran 10p 8n
+let half = vdd_pin[0] / 2
+meas tran spacing_code8 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
+set spacing8 = $&spacing_code8
+
+alterparam code=15
+reset
+save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
+tran 10p 8n
+let half = vdd_pin[0] / 2
+meas tran spacing_code15 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
+set spacing15 = $&spacing_code15
+
+let spacing0 = $spacing0
+let spacing1 = $spacing1
+let spacing2 = $spacing2
+let spacing3 = $spacing3
+let spacing4 = $spacing4
+let spacing7 = $spacing7
+let spacing8 = $spacing8
+let spacing15 = $spacing15
+let td0_ps = spacing0 / 3 * 1e12
+let td8_ps = spacing8 / 3 * 1e12
+let td15_ps = spacing15 / 3 * 1e12
+let range_fast_pct = 100 * (1 - spacing15 / spacing8)
+let range_slow_pct = 100 * (spacing0 / spacing8 - 1)
 
 * each bit taking over from the bits below it must still shorten the delay
-.meas tran step1_pct param='100 * (1 - spacing1 / spacing0)'
-.meas tran step2_pct param='100 * (1 - spacing2 / spacing1)'
-.meas tran step4_pct param='100 * (1 - spacing4 / spacing3)'
-.meas tran step8_pct param='100 * (1 - spacing8 / spacing7)'
-.meas tran carry_step_min_pct param='min(min(step1_pct, step2_pct), min(step4_pct, step8_pct))'
+let steps = vector(4)
+let steps[0] = 100 * (1 - spacing1 / spacing0)
+let steps[1] = 100 * (1 - spacing2 / spacing1)
+let steps[2] = 100 * (1 - spacing4 / spacing3)
+let steps[3] = 100 * (1 - spacing8 / spacing7)
+let step1_pct = steps[0]
+let step2_pct = steps[1]
+let step4_pct = steps[2]
+let step8_pct = steps[3]
+let carry_step_min_pct = vecmin(steps)
+print spacing0 spacing1 spacing2 spacing3 spacing4 spacing7 spacing8 spacing15
+print td0_ps td8_ps td15_ps range_fast_pct range_slow_pct
+print step1_pct step2_pct step4_pct step8_pct carry_step_min_pct
+.endc
 .end
