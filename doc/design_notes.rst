@@ -440,6 +440,22 @@ Drift at 27 C
    50.3 uA before the reference leg went to 21 fingers (operating point of
    starve_bias alone).
 
+Drift after the starved-pair window
+   With the starved-pair window the drift at ss_cold, 1.62 V and 27 C read
+   4.02%, 0.04 points over its value with the resistor window (clean-clone
+   .ci/run of d0cb7f9, drift deck, drawn core). With the sources of the
+   window pairs on an ideal supply it read 3.86%, so about 0.16 points come
+   from the pairs' current through the core bond wires; two and four copies
+   of the core decoupler made it worse (4.07 and 4.08%), and 5 pF on vbn and
+   vbp moved it by 0.01 point. Single changes of about 5% to MN2, R4, R2, R1,
+   MP5 and R3 were run at the eighteen points of tt, ss_cold and ff_hot, and
+   a linear fit picked R4 of 289 um and MP5 of 8.5 um: -1.15 to 2.21% at tt,
+   -2.52 to 3.68% at ss_cold, -3.53 to 3.79% at ff_hot and -2.15 to 1.65%
+   at ss_cold_nom (signoff sim of the drift deck, drawn core). The worst
+   point is now ff_hot at 1.98 V and -40 C, which none of the six parts
+   lowers without raising another. t_d at code 11 rose about 1%, and the
+   fast trim range at ss_cold reads 27.04% (trim deck).
+
 Unit 1 faster than the others
    In the rebuilt line unit 1 was 11 ps faster than units 2 to 4 at ss_cold
    (221.4 against 232 ps), which a second lead unit did not change. Its

@@ -561,3 +561,91 @@ while the reading ran.
        0.9% sigma; the drawn merge multiplies the spread about threefold.
      - Open in kick.mismatch.
      - scratch kick bench with samples
+
+Review of the starved-pair window
+---------------------------------
+
+The starved-pair window and the 16 um first merge stage were read against
+the specification before they were drawn, by hand and with scratch kick runs
+on their first sizing, with the window devices as netlist devices (bare, then
+with their junctions and an estimate of wire on the new nodes), the modes
+and merge decks, and 16-sample mismatch runs. The first row is the fault
+that the change mends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 42 24 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR63
+     - serious
+     - ss transistors with nominal resistors and MIM at 1.62 V: the resistor
+       window gave switch-gate runts of 26.0 to 30.6% of t_d and 139.3 mVpp
+       at -40 C, 181.3 mVpp at 27 C.
+     - Starved-pair window, 16 um first merge stage.
+     - corner ss_cold_nom, rows swing_n4 and swing_n4_ss_nom_27c
+   * - DR64
+     - serious
+     - With the schematic's junctions and about 6 fF of wire on wfall and
+       wpair, the first sizing went over 45%: 45.0 to 46.8% at tt and 47.8 to
+       49.9% at ss_cold. Each fF on wfall or wpair widens the window by about
+       1.5 ps.
+     - The pair was sized on the extracted line, with MN14 at 89.6 um and
+       MP15 at 120.4 um. The scratch kick bench gives 30.6 to 43.6% at the
+       locked corners.
+     - burst bench, Kick timing rows
+   * - DR65
+     - serious
+     - The first sizing gave one partial burst at ss_cold_nom in the modes
+       deck, while the mode rows had been held to the locked corners.
+     - The mode rows run at ss_cold_nom too. The drawn pair gives no partial
+       burst there. The latch's own window stays open in modes.latch.
+     - modes deck at ss_cold_nom
+   * - DR66
+     - serious
+     - MN14 sits in triode at ss_cold from code 11 to 15 (81 to 110 mV across
+       it), so the vbn half follows its switch more than vbn. fs at 1.62 V
+       and -40 C read 42.2 to 44.4% on the first sizing, over 45% once the
+       junctions were added.
+     - Not taken as such. MN15 went to 20.4 um, and the drawn pair gives
+       42.6 to 44.9% at fs, 1.62 V and -40 C (code 10). MN14 and MP15 carry
+       no bias current, so the headroom row does not list them.
+     - scratch kick bench
+   * - DR67
+     - moderate
+     - 6 of 16 fixed-seed mismatch samples spread over 10% at ss_cold_nom
+       (worst 19.8%) and 2 of 16 at ss_cold (worst 16.1%) on the first
+       sizing, against 9 of 16 for the resistor window at ss_cold. The
+       switch driver doubles the window's spread.
+     - Open in kick.mismatch. The drawn pair gives 4 of 16 (worst 16.8%) and
+       3 of 16 (worst 14.6%).
+     - scratch kick bench with samples
+   * - DR68
+     - moderate
+     - The first figures came from a 16.8 um first merge stage, not the
+       16 um drawn.
+     - Every figure now recorded comes from the drawn cells.
+     - burst, merge and kick benches on the drawn core
+   * - DR69
+     - moderate
+     - Power at tt rose from 347 to about 375 uW of the 400 uW limit, and the
+       burst energy by about 1.4 pJ.
+     - Not taken here. The leaner delay unit is later work.
+     - power row
+   * - DR70
+     - moderate
+     - The drawn line gains 26 transistors a unit, about 32% more, which
+       slows every bench, and the new corner runs the burst bench at two
+       temperatures.
+     - Not taken here. cpu.burst stays listed with the new times.
+     - CPU time of the whole .ci/run, recorded
+   * - DR71
+     - minor
+     - Core supply bounce at tt rose from 23.3 to 28.3 mVpp during a burst,
+       against a 20 mV budget.
+     - Open in bias.core_bounce.
+     - scratch kick bench

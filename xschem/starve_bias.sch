@@ -50,11 +50,11 @@ C {devices/lab_pin.sym} -1120 -150 0 0 {name=l107 sel=true lab=share_gate}
 C {devices/lab_pin.sym} -1080 -120 0 1 {name=l108 sel=true lab=share_gate}
 C {devices/lab_pin.sym} -1080 -150 0 1 {name=l109 sel=true lab=vdd}
 T {lvt, so the share turns on near 1.4 V} -1040 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -1100 -50 0 0 {name=R4 L=352 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1100 -50 0 0 {name=R4 L=289 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1100 -80 0 1 {name=l110 sel=true lab=share_gate}
 C {devices/lab_pin.sym} -1100 -20 0 1 {name=l111 sel=true lab=share_mid}
 C {devices/lab_pin.sym} -1120 -50 0 0 {name=l112 sel=true lab=vss}
-T {share of 0.4 uA at 1.8 V, 27 C} -1070 -100 0 0 0.2 0.2 {}
+T {0.53 uA at 1.8 V, 27 C; set with MP5 by a fit to the drift points} -1070 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1100 50 0 0 {name=MN22 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -1080 20 0 1 {name=l113 sel=true lab=share_mid}
@@ -69,13 +69,13 @@ C {devices/lab_pin.sym} -1120 150 0 0 {name=l118 sel=true lab=share_low}
 C {devices/lab_pin.sym} -1080 180 0 1 {name=l119 sel=true lab=vss}
 C {devices/lab_pin.sym} -1080 150 0 1 {name=l120 sel=true lab=vss}
 T {as MN21} -1040 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -150 0 0 {name=MP5 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -150 0 0 {name=MP5 W=8.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -880 -180 0 1 {name=l121 sel=true lab=vdd}
 C {devices/lab_pin.sym} -920 -150 0 0 {name=l122 sel=true lab=share_gate}
 C {devices/lab_pin.sym} -880 -120 0 1 {name=l123 sel=true lab=iref}
 C {devices/lab_pin.sym} -880 -150 0 1 {name=l124 sel=true lab=vdd}
-T {2.5 times the diode, into iref} -840 -200 0 0 0.2 0.2 {}
+T {2.1 times the diode, into iref} -840 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -300 0 0 0 {name=R2 L=43.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 -30 0 1 {name=l12 sel=true lab=iref}
 C {devices/lab_pin.sym} -300 30 0 1 {name=l13 sel=true lab=mirror_gate}
