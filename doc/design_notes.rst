@@ -568,6 +568,16 @@ Latch decision ahead of the rise of kick_en
    bring it to about 250 ps (tt) and 300 ps (ss_cold), and the sweep covers
    +-2 t_d.
 
+Partial burst at ss_cold_nom
+   After the temperature share was retuned, the modes deck at ss_cold_nom
+   read 3 kicks for a trigger that rose 246 ps before kick_en (clean-clone
+   .ci/run of 25d2a57); tt, ss_cold and ff_hot read none. The deck steps
+   the trigger by a quarter of the code 8 stage delay, and a step now lands
+   in the latch's commit window, which is about 16 ps wide at ss_cold. The
+   cause is the latch, which commits during the slow rise of kick_en;
+   arming it on the falling edge of trig is not built, and the row is
+   listed.
+
 CPU time of the modes deck
    Nine chips in one transient took 460 s at tt, because every chip took the
    smallest time step of any. One chip a run takes 160 to 240 s a corner.
@@ -686,6 +696,16 @@ CPU time after the bias retune
    ss_cold scaled the same way. The whole ``.ci/run`` then took 52.6
    minutes of wall time on 8 cores in a fresh clone of commit cb21eb2, of
    which the haitone spec check took 2505 s.
+
+CPU time with the starved-pair window
+   The starved-pair window adds six devices of many fingers to each unit,
+   and the new corner runs the burst bench at two temperatures. The whole
+   ``.ci/run`` of 25d2a57 took 67.1 minutes of wall time and 23216 s of
+   CPU on 8 cores in a fresh clone, of which the haitone spec check took
+   3857 s. Its burst bench at ss_cold_nom took 53 minutes of wall time with
+   two ngspice threads, so at most 106 CPU minutes, and the bench's limit
+   went from 170 to 220 minutes. The benches were not timed alone on one
+   thread.
 
 Layout
 ------
@@ -931,3 +951,12 @@ retune); its trim deck at 1.62 V and -40 C gives 29.4% fast range. At ff,
 1.62 V and 85 C the merge deck gives four pulses at codes 0 and 15 and
 7.45 ps of merge skew (8.1 ps before). The burst took 4249 s of CPU and
 42.8 minutes of wall time at ff with high passives.
+
+After the temperature share was retuned for the starved-pair window (R4
+289 um, MP5 8.5 um), the drift deck alone was run at the crossed corners
+(``signoff sim benches/crossed.toml drift`` over its six supply and
+temperature points, drawn core). ss with low passives reads 5.07% at
+1.98 V and -40 C (4.99% before); sf reads -2.82 to 3.56%, fs -2.74 to
+3.44%, ff with high passives -2.63 to 3.24%, and ss and ff with nominal
+passives stay within -2.15 to 1.67%. The burst, trim, merge and tank
+benches of ``make crossed`` were not run again on this bias.

@@ -632,8 +632,10 @@ that the change mends.
      - burst, merge and kick benches on the drawn core
    * - DR69
      - moderate
-     - Power at tt rose from 347 to about 375 uW of the 400 uW limit, and the
-       burst energy by about 1.4 pJ.
+     - Power at tt rose from 347 to about 375 uW of the 400 uW limit on the
+       first sizing, and the burst energy by about 1.4 pJ. The drawn pair
+       with the retuned bias reads 390 uW and 16.6 pJ (clean-clone .ci/run
+       of 25d2a57).
      - Not taken here. The leaner delay unit is later work.
      - power row
    * - DR70
