@@ -705,7 +705,9 @@ CPU time with the starved-pair window
    3857 s. Its burst bench at ss_cold_nom took 53 minutes of wall time with
    two ngspice threads, so at most 106 CPU minutes, and the bench's limit
    went from 170 to 220 minutes. The benches were not timed alone on one
-   thread.
+   thread. The clean-clone ``.ci/run`` of 3f806ab, which lists the partial
+   burst at ss_cold_nom, ended with exit 0 after 62.2 minutes of wall time
+   and 21165 s of CPU on 8 cores.
 
 Layout
 ------
