@@ -11,78 +11,32 @@ xrig vdd_pin vdd_tx_pin vdrv rig vsup={vdd} code={code} pwext=1 ttrig=2n
 
 * one code a run: eight chips in one transient held about 6 GB of device models
 * three stage delays from the fall of p1_n to the fall of p4_n, as the kicks are spaced;
-* each is kept as a variable because the next tran starts a plot of its own
+* each is kept in a list variable because the next tran starts a plot of its own
 .control
-save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
-tran 10p 8n
-let half = vdd_pin[0] / 2
-meas tran spacing_code0 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
-set spacing0 = $&spacing_code0
+set spacings = ( )
+foreach trim_code 0 1 2 3 4 7 8 15
+  alterparam code=$trim_code
+  reset
+  save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
+  tran 10p 8n
+  let half = vdd_pin[0] / 2
+  meas tran spacing trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
+  set spacings = ( $spacings $&spacing )
+end
+* a failed measure leaves the list short, and every later code would take the wrong place
+if $#spacings ne 8
+  echo Error: only $#spacings of 8 code spacings were measured
+  quit 1
+end
 
-alterparam code=1
-reset
-save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
-tran 10p 8n
-let half = vdd_pin[0] / 2
-meas tran spacing_code1 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
-set spacing1 = $&spacing_code1
-
-alterparam code=2
-reset
-save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
-tran 10p 8n
-let half = vdd_pin[0] / 2
-meas tran spacing_code2 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
-set spacing2 = $&spacing_code2
-
-alterparam code=3
-reset
-save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
-tran 10p 8n
-let half = vdd_pin[0] / 2
-meas tran spacing_code3 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
-set spacing3 = $&spacing_code3
-
-alterparam code=4
-reset
-save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
-tran 10p 8n
-let half = vdd_pin[0] / 2
-meas tran spacing_code4 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
-set spacing4 = $&spacing_code4
-
-alterparam code=7
-reset
-save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
-tran 10p 8n
-let half = vdd_pin[0] / 2
-meas tran spacing_code7 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
-set spacing7 = $&spacing_code7
-
-alterparam code=8
-reset
-save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
-tran 10p 8n
-let half = vdd_pin[0] / 2
-meas tran spacing_code8 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
-set spacing8 = $&spacing_code8
-
-alterparam code=15
-reset
-save vdd_pin xrig.xdut.p1_n xrig.xdut.p4_n
-tran 10p 8n
-let half = vdd_pin[0] / 2
-meas tran spacing_code15 trig v(xrig.xdut.p1_n) val=$&half fall=1 targ v(xrig.xdut.p4_n) val=$&half fall=1
-set spacing15 = $&spacing_code15
-
-let spacing0 = $spacing0
-let spacing1 = $spacing1
-let spacing2 = $spacing2
-let spacing3 = $spacing3
-let spacing4 = $spacing4
-let spacing7 = $spacing7
-let spacing8 = $spacing8
-let spacing15 = $spacing15
+let spacing0 = $spacings[1]
+let spacing1 = $spacings[2]
+let spacing2 = $spacings[3]
+let spacing3 = $spacings[4]
+let spacing4 = $spacings[5]
+let spacing7 = $spacings[6]
+let spacing8 = $spacings[7]
+let spacing15 = $spacings[8]
 let td0_ps = spacing0 / 3 * 1e12
 let td8_ps = spacing8 / 3 * 1e12
 let td15_ps = spacing15 / 3 * 1e12
