@@ -697,6 +697,12 @@ CPU time after the bias retune
    minutes of wall time on 8 cores in a fresh clone of commit cb21eb2, of
    which the haitone spec check took 2505 s.
 
+Trim deck killed for memory
+   The trim deck held eight chips in one transient, about 5.8 GB, and in a
+   clean-clone ``.ci/run`` of d0cb7f9 the kernel killed its ngspice at tt
+   while other benches ran. The deck now runs one chip and steps the code
+   in a loop with alterparam and reset, in 0.75 GB, with the same figures.
+
 CPU time with the starved-pair window
    The starved-pair window adds six devices of many fingers to each unit,
    and the new corner runs the burst bench at two temperatures. The whole
