@@ -713,7 +713,9 @@ CPU time with the starved-pair window
    went from 170 to 220 minutes. The benches were not timed alone on one
    thread. The clean-clone ``.ci/run`` of 3f806ab, which lists the partial
    burst at ss_cold_nom, ended with exit 0 after 62.2 minutes of wall time
-   and 21165 s of CPU on 8 cores.
+   and 21165 s of CPU on 8 cores. The run of a10b9b6, with the trim deck's
+   codes in one loop, ended with exit 0 after 56.1 minutes of wall time and
+   19090 s of CPU, still over the CPU time budget (cpu.burst).
 
 Layout
 ------
