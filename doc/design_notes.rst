@@ -456,6 +456,20 @@ Drift after the starved-pair window
    lowers without raising another. t_d at code 11 rose about 1%, and the
    fast trim range at ss_cold reads 27.04% (trim deck).
 
+Burst centre of the fast die at low supply
+   On the ff die with low passives the tank with the bench load resonates
+   near 4.45 GHz, and the trim, held from 1.8 V and 27 C, lets f_SW rise by
+   about 3.7% at 1.62 V and 85 C. The row function_ff_low_supply runs the
+   burst bench there. On the bias before the starved-pair window (beb52be)
+   the ff die's code 12 ran its ring at 4.195 GHz at 1.8 V and 27 C, and
+   the row read 4.43 GHz with f_SW of 4.364 GHz in pulse mode. With the
+   starved-pair window and the retuned shares (c06726e) code 12 runs at
+   4.113 GHz and the row reads 4.38 GHz, f_SW 4.296 GHz (signoff sim of the
+   burst bench at ff_hot and 1.62 V, drawn core). No part was changed for
+   this row. The margin rests on where code 12 falls on this die: a die
+   whose code lands half a step, about 2.5%, above the target would read
+   near the old figure there (an estimate from the two runs, not a run).
+
 Unit 1 faster than the others
    In the rebuilt line unit 1 was 11 ps faster than units 2 to 4 at ss_cold
    (221.4 against 232 ps), which a second lead unit did not change. Its

@@ -24,6 +24,7 @@ Every figure below is from `signoff run signoff/haitone.toml` as `.ci/run` runs 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_nom | Margin |
 |---|---|---|---|---|---|---|
 | Burst centre frequency, N=4 (GHz) | 3.6 to 4.4 | 4.25 | 4.16 | 4.28 | 4.30 | 0.10 |
+| Burst centre frequency, N=4, ff_hot die at 1.62 V (GHz) | 3.6 to 4.4 |  |  | 4.38 |  | 0.02 |
 | Swing into 50 ohm, N=4 (mVpp) | at least 200 | 428 | 315 | 426 | 296 | 96 |
 | Swing into 50 ohm, N=4, ss_cold_nom die at 27 C (mVpp) | at least 200 |  |  |  | 285 | 85 |
 | -10 dB bandwidth, N=4 (GHz) | at least 1.2 | 1.43 | 1.41 | 1.45 | 1.44 | 0.21 |
@@ -54,7 +55,7 @@ Every figure below is from `signoff run signoff/haitone.toml` as `.ci/run` runs 
 | Figure of merit (%), stretch | at least 1 | 1.93 | 1.43 | 1.45 | 1.29 | 0.29 |
 | Trim code found | | 12 | 12 | 12 | 15 | |
 
-Two rows are missed and stand in `signoff/pending`. The merge skew misses at ss_cold and ss_cold_nom, where the window leaves the merge too little time to recover at code 15; three recorded attempts (`doc/attempts`) show it out of reach with the present switch driver, and the row names them, so it is printed as unmet and out of reach. The modes deck finds one partial burst at ss_cold_nom: a trigger that rises 246 ps before kick_en lands in the latch's commit window (see Ports), and arming the latch on the falling edge of trig is not built. The widest kick holds within 0.15 points of its limit at ss_cold and the drift of t_d within 0.21 points at ff_hot, 1.98 V and -40 C. The real-number model, the test logic and its flow are not built yet, so their rows are open too, and `signoff run` ends SIGNOFF OPEN. The kick path misses its budget at several corners that cross the locked pairs, and the drift misses at ss with low passives (see the design notes).
+Two rows are missed and stand in `signoff/pending`. The merge skew misses at ss_cold and ss_cold_nom, where the window leaves the merge too little time to recover at code 15; three recorded attempts (`doc/attempts`) show it out of reach with the present switch driver, and the row names them, so it is printed as unmet and out of reach. The modes deck finds one partial burst at ss_cold_nom: a trigger that rises 246 ps before kick_en lands in the latch's commit window (see Ports), and arming the latch on the falling edge of trig is not built. The widest kick holds within 0.15 points of its limit at ss_cold, the drift of t_d within 0.21 points at ff_hot, 1.98 V and -40 C, and the burst centre within 0.02 GHz on the ff_hot die at 1.62 V and 85 C, where the held code runs fastest and the tank on low MIM sits near 4.45 GHz. The real-number model, the test logic and its flow are not built yet, so their rows are open too, and `signoff run` ends SIGNOFF OPEN. The kick path misses its budget at several corners that cross the locked pairs, and the drift misses at ss with low passives (see the design notes).
 
 ## Kick path
 
