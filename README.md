@@ -19,7 +19,7 @@ pw_ext ┘  ▲  ▲  │ │  └──┬───┘   └──┬───�
 
 ## Results
 
-Every figure below is from `signoff run signoff/haitone.toml` as `.ci/run` runs it in a fresh clone of commit 25d2a57, which carries this table's circuits and benches (67.1 minutes of wall time and 23216 s of CPU for the whole `.ci/run` on 8 cores). The delay line, the switch driver and the tank capacitor are simulated extracted from their drawn layouts; starve_bias, ring_mux, the prescaler and the core decoupler are simulated from their schematics. signoff labels such a mixed netlist "schematic". The corners pair 1.62 V, -40 C and the high resistor and MIM corners with the ss process (ss_cold), and 1.98 V, 85 C and the low passive corners with ff (ff_hot); ss_cold_nom is the kit's own slow section, ss transistors with nominal resistors and MIM, at 1.62 V and -40 C. Trim is found at 1.8 V and 27 C of each process and held at the corner. Kick widths and gaps are shares of t_d at the found code, from the burst bench's own N=4 burst. The margin is the smallest distance to the limit over the corners, in the row's unit; a negative margin is a miss.
+Every figure below is from `signoff run signoff/haitone.toml` as `.ci/run` runs it in a fresh clone of commit 25d2a57, which carries this table's circuits and benches (67.1 minutes of wall time and 23216 s of CPU for the whole `.ci/run` on 8 cores). The delay line, the switch driver and the tank capacitor are simulated extracted from their drawn layouts; starve_bias, ring_mux, the prescaler and the core decoupler are simulated from their schematics. signoff labels such a mixed netlist "schematic". The corners pair 1.62 V, -40 C and the high resistor and MIM corners with the ss process (ss_cold), and 1.98 V, 85 C and the low passive corners with ff (ff_hot); ss_cold_nom is the kit's own slow section, ss transistors with nominal resistors and MIM, at 1.62 V and -40 C. Trim is found at 1.8 V and 27 C of each process and held at the corner. Kick widths and gaps are shares of t_d at the found code, from the burst bench's own N=4 burst. The row of the ff_hot die at 1.62 V is the exception: it comes from `signoff sim signoff/haitone.toml burst --corner ff_hot --at vdd=1.62` on the same circuits, drawn core. The margin is the smallest distance to the limit over the corners, in the row's unit; a negative margin is a miss.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_nom | Margin |
 |---|---|---|---|---|---|---|
