@@ -651,3 +651,26 @@ that the change mends.
        against a 20 mV budget.
      - Open in bias.core_bounce.
      - scratch kick bench
+
+Review of the port documents
+----------------------------
+
+The ports of the README were read for power-up and for the source on iref.
+No bench of the project covers either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 42 24 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR72
+     - moderate
+     - The README was silent on power-up and on the source on iref. A fast
+       supply ramp, or trig high through power-up, fires kicks with no
+       trigger; a reference that follows the supply moves f_SW.
+     - README, Ports.
+     - no bench

@@ -107,9 +107,11 @@ The project needs, on the PATH: ngspice 45, xschem, Magic, GNU make, Python 3, t
 | pw_ext | input | Pulse mode: 1 fires units 1 to 4 (N=4), 0 fires units 1 and 2 (N=2). Test mode: ring of 4 or of 2 units. Static while trig is high and for 3 ns after it falls, since a rise of pw_ext while the line is high fires units 3 and 4. |
 | test | input | 1 closes the ring and blocks every kick |
 | trim[3:0] | input | Starving current code, static while a burst or a count runs |
-| iref | input | 10 uA reference current into the chip |
+| iref | input | 10 uA reference current into the chip, from a source whose current does not follow the supply. A current that follows the supply moves f_SW with it. Every figure is taken with an ideal source. |
 | out | inout | Switch drain and tank node, off chip through the pad |
 | ring_div | output | in0 divided by 16 in test mode |
+
+After power-up the bias lines take microseconds to settle. A supply ramp of tens of nanoseconds fires kicks with no trigger before then, and so does a trig held high through power-up. Ramp the supplies over microseconds, keep trig low through power-up, and let the bias settle before the first trigger.
 
 After test falls, kicks stay blocked until kick_en rises, 6.83 ns later at typical and 9.11 ns later at ss_cold (modes deck, drawn core). kick_en rises only while trig is low, so a trigger that is high when the hold-off ends is ignored whole. A trigger that rises while kick_en is rising can still fire a whole burst up to 1.3 ns late at ss_cold, and a trigger that rises in a window about 16 ps wide, about 0.2 ns before kick_en crosses VDD/2 at ss_cold, can leave two or three kicks. To be sure of a whole burst on time, keep trig low for 11 ns after test falls.
 
