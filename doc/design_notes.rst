@@ -729,7 +729,9 @@ CPU time with the starved-pair window
    burst at ss_cold_nom, ended with exit 0 after 62.2 minutes of wall time
    and 21165 s of CPU on 8 cores. The run of a10b9b6, with the trim deck's
    codes in one loop, ended with exit 0 after 56.1 minutes of wall time and
-   19090 s of CPU, still over the CPU time budget (cpu.burst).
+   19090 s of CPU, still over the CPU time budget (cpu.burst). The run of
+   5081988, which adds the burst run of the ff_hot die at 1.62 V, ended with
+   exit 0 after 55.2 minutes of wall time and 20859 s of CPU.
 
 Layout
 ------
